@@ -1,0 +1,51 @@
+"""Post script of bench osc: swing at the divider input, the divider check, the tail current.
+
+Reads osc-1.txt (low noise) and osc-0.txt (low power) that benches/osc.sp wrote in $SIGNOFF_DIR. For each mode:
+f0 from the tank's differential zero crossings, the divider output's frequency, which must be
+f0/2 within 1% (design review DR-4: a dead divider gives no swing value), the settled swing at
+DIVP - DIVN in mVppd, and the tail current (emitter-coil current) in mA.
+"""
+import os
+import sys
+
+from meas import values
+from meas.wave import MeasError, frequency, read_table, swing_ppd
+
+T0, T1 = 40e-9, 60e-9          # settled window of the deck's 60 ns runs
+MODES = {"1": "ln", "0": "lp"}
+RE = "@r.xh.xdut.xle.re[i]"
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    got = {}
+    for ln, mode in MODES.items():
+        path = os.path.join(run, f"osc-{ln}.txt")
+        try:
+            d = read_table(path, required=["v(dp)", "v(dn)", "v(qp)", "v(qn)",
+                                           "v(xh.xdut.outp)", "v(xh.xdut.outn)", RE])
+            t = d["time"]
+            f0 = frequency(t, d["v(xh.xdut.outp)"] - d["v(xh.xdut.outn)"], T0, T1)
+            fq = frequency(t, d["v(qp)"] - d["v(qn)"], T0, T1)
+            sel = (t >= T0) & (t <= T1)
+            itail = float(abs(d[RE][sel].mean()))
+            values.emit(f"f0_{mode}_ghz", f0 / 1e9)
+            values.emit(f"fdiv_{mode}_ghz", fq / 1e9)
+            values.collect(got, (f"itail_{mode}_ma",), itail * 1e3)
+            if abs(fq / (f0 / 2) - 1) > 0.01:
+                print(f"post_osc: {mode}: the divider runs at {fq / 1e9:.4f} GHz, not f0/2 = "
+                      f"{f0 / 2e9:.4f} GHz; no swing value", file=sys.stderr)
+                continue
+            swing = swing_ppd(t, d["v(dp)"] - d["v(dn)"], T0, T1)
+            values.emit(f"tank_{mode}_mvppd", 1e3 * swing_ppd(
+                t, d["v(xh.xdut.outp)"] - d["v(xh.xdut.outn)"], T0, T1))
+            values.collect(got, ("swing_mvppd", mode), 1e3 * swing)
+        except MeasError as err:
+            print(f"post_osc: {mode}: {err}", file=sys.stderr)
+    keys = values.grid(["swing_mvppd"], list(MODES.values())) + [(f"itail_{m}_ma",) for m in MODES.values()]
+    values.require(got, keys, what="post_osc")
+    values.emit_all(got, keys)
+
+
+if __name__ == "__main__":
+    main()

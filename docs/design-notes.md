@@ -1,0 +1,63 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry names the run that showed it (schematic unless said otherwise). Newest last.
+
+## Core, tank and bank (first cut)
+
+1. **The pair cannot meet V_GS <= 0.55 V at ss_cold.** Budget of architecture section 2:
+   V_GS at 1.5 mA per device, body effect included, <= 0.55 V at ss_cold. DC sweeps of
+   sg13_lv_nmos (L = 0.13 um, V_SB = 0.6 V, -40 C, mos_ss; work-folder runs) gave 0.73 V at
+   W = 40 um, 0.65 V at 200 um and 0.62 V at 300 um: the threshold with body effect at -40 C is
+   near 0.58 V, so width stops helping. Cause: the budget assumed a lower cold threshold.
+   Fix: W = 200 um (40 x 5 um); the budget is moved to 0.65 V and the locked headroom row
+   (bench headroom) judges what it costs.
+2. **First varactor bias missed half the tuning range.** With VVAR = 0.3 V, Vtune 0.2 and 0.4 V
+   gave the same frequency (core-only transients at tt, 2.776 GHz both): the PMOS step lies
+   between V_GW = -0.5 and -0.2 V, so the low end of Vtune sat in depletion. Fix: VVAR = 0.1 V,
+   which puts Vtune 0.2-1.0 V on V_GW = -0.1 to -0.9 V.
+3. **Band 00 swing lower than the DR-3 estimate.** Core-only LP transients at tt: 0.31 V
+   differential peak at 2.17 GHz against about 0.38 V budgeted. Cause: the coil model keeps its
+   series R constant, so its Q (12 at 2.44 GHz) and R_p fall as f^2 below 2.44 GHz; doubling the
+   bank switches gained only 5%, so the switches were not the loss. Fix: none needed for the
+   main row (band 01 at Vtune 0.6 V is where it is judged); the buffer chain was sized with it
+   (the DR-3 chain budget of 500 mVppd at the divider).
+4. **Top of the LN tuning range 3% below LP.** Bench tuning at tt: band 11 at Vtune 0.2 V gave
+   2.678 GHz in LN and 2.762 GHz in LP: the larger LN swing averages the varactor over more of
+   its C-V curve. Fix: fixed tank MIM reduced from 0.73 to 0.65 pF so the LN top keeps margin
+   for the corners' frequency shift.
+
+## Benches and tools
+
+5. **`ln` cannot name a parameter.** ngspice read `{ln*vdig}` as the natural-log function and
+   stopped ("Cannot compute substitute"). Fix: the mode parameter is `lnp`.
+6. **File names with `$var` lost their variable.** ngspice takes `.` and `-` into a variable's
+   name (`$vtv.txt`), and `if $mode eq ln` compared nothing. Fix: `{$var}` in file names and
+   numeric loop variables.
+7. **`.noise` output vanished.** With a `save` list in force, `onoise_spectrum` was not kept,
+   and after `noise` the current plot is the integrated one. Fix: `onoise_spectrum` in the save
+   list and `setplot previous` before `wrdata`.
+8. **Whole-circuit transients are slow.** 45 s for 70 ns at 4 ps maximum step with gear, 10 times
+   the core alone (the bias block's devices took about 30%). Fix: trapezoidal integration with
+   an 8 ps maximum step: frequency error -0.075% against 1 ps (core-only runs), the same as gear
+   at 4 ps, at half the time; about 17 s a 40 ns transient.
+
+## Buffer and divider fixture
+
+9. **Divider held at its symmetric metastable point.** A noiseless transient from a symmetric
+   operating point kept Q = QN in both latches. Cause: perfect symmetry; ngspice's devices are
+   silent in transient. Fix: the slave latch's Q load is 2.5% longer (`cml_latch_skew`).
+10. **First-cut divider needed about 1 Vppd.** Latch gain too low (gm R about 0.8) so the ring did
+    not free-run. Fix: loads about 2.1 kohm and the hold pair equal to the data pair.
+11. **No lock at ff_hot for small inputs.** The free-running output (about 2.1 GHz) lay too far
+    above f_in/2. Fix: data and hold pairs widened to 16 um, which lowers it; it then locks from
+    2.1 to 2.9 GHz at every corner.
+12. **A 10 um follower starved the sinks at ss_cold.** Its source sat at 0.33 V (V_GS 0.81 V with
+    body effect). Fix: 40 um follower, 0.47 V at ss_cold.
+
+## Measurement code
+
+13. **Swing read low** by up to 0.25% at 30 samples a cycle: the parabola refinement's sign test
+    was inverted. Fixed; a test catches it.
+14. **Settling read short** on a record ending near its 90% time (15.6 ns for 23 ns). Fix: a trend
+    check refuses a record that has not settled.
+15. **Settling refused a valid run** whose first row ngspice writes at 5e-14 s with `uic`. Fixed.

@@ -1,0 +1,141 @@
+# Phase-noise estimate
+
+ngspice has no periodic noise analysis, so the VCO's phase noise is an estimate built
+from .noise, .ac and transient runs, and every figure made from it says so. This note
+gives the formula of each contributor as `meas/noise.py` implements it, with its
+assumptions, what it leaves out, and the conventions that decide its factors of 2.
+The phase_noise bench supplies the inputs from its own runs (architecture, section 4).
+
+## Conventions
+
+| Quantity | Meaning here | What the wrong reading costs |
+|---|---|---|
+| L(f_m) | single-sideband phase noise at offset f_m, dBc/Hz; L = S_phi / 2, S_phi the one-sided phase density (rad^2/Hz) | reading S_phi as L: 3 dB |
+| densities | one-sided: V/rtHz, A/rtHz, Hz/rtHz, as ngspice's .noise prints them | |
+| A | differential peak amplitude of v(outp) - v(outn), i.e. half the differential peak-to-peak swing | single-ended peak (A/2): 6 dB; rms (A/sqrt 2): 3 dB |
+| R_p | differential parallel resistance of the loaded tank at f0, across OUTP-OUTN, the same nodes as A; each half of the tank is R_p / 2 to its centre tap | per-half value read as differential: 3 dB in the tank term, 6 dB in the tail term |
+| Q | loaded Q of the tank, Q = R_p / (2 pi f0 L_diff) | |
+| K_I, Kvco | frequency sensitivity in Hz/A and Hz/V (either sign; squared) | MHz read as Hz: 120 dB |
+
+A current-limited NMOS-only pair steers its tail current I fully from one side to the
+other: the differential tank current is (I/2) s(t), s = +-1 at f0, whose fundamental is
+(4/pi)(I/2), so A_cl = (2/pi) I R_p. (A text that writes this amplitude as (4/pi) I R
+means R = R_p / 2, the resistance of each half.)
+
+**From a current noise to L.** Once the pair cancels the tank loss, the resonator's
+impedance at f0 +- f_m is |Z| = R_p f0 / (2 Q f_m). A noise current near f0 splits into a
+part in phase with the carrier (amplitude noise, removed by the amplitude limit) and a
+part in quadrature (phase noise); a white density S has S/2 in each. A quadrature
+current density S_q gives
+
+    L = S_q * 2 |Z|^2 / A^2
+
+For the tank's own loss, S = 4 k T / R_p, this is L = 4 k T R_p / A^2 (f0/(2 Q f_m))^2,
+the same as Leeson's 2 k T / P_sig (f0/(2 Q f_m))^2 with P_sig = A^2 / (2 R_p) the power
+the tank dissipates (Leeson, 'A simple model of feedback oscillator noise spectrum';
+Lee and Hajimiri, 'Oscillator phase noise: a tutorial').
+
+**From a frequency noise to L.** A frequency noise of one-sided density s_f (Hz/rtHz) at
+f_m gives S_phi = s_f^2 / f_m^2 and L = s_f^2 / (2 f_m^2) (`fm_dbc_hz`).
+
+## Contributors
+
+### 1. Tank loss noise with the pair's excess factor (`tank_dbc_hz`, `excess_factor`)
+
+    L = 10 log10[ 4 F k T R_p / A^2 * (f0 / (2 Q f_m))^2 ]
+    F = 1 + gamma * A_cl / A,   A_cl = (2/pi) I_tail R_p      (F = 1 + gamma when A = A_cl)
+
+T in K, k = 1.380649e-23 J/K, gamma the channel noise factor of the pair's devices
+(drain noise 4 k T gamma g_m). This is Leeson's form with the excess factor of a
+cross-coupled NMOS pair after Rael and Abidi, 'Physical processes of phase noise in
+differential LC oscillators' (CICC 2000): the pair's term is proportional to the tail
+current over the amplitude, and equals gamma at the current-limited amplitude. It is
+written here as gamma A_cl / A so that it does not depend on how a text names its tank
+resistance. Without I_tail the code takes the current-limited case, F = 1 + gamma. The
+tail's own term of Rael and Abidi's factor is the separate contributor 2.
+
+Assumptions: the pair switches fully, fast against the period (amplitude well above the
+pair's switching window); R_p holds every loss of the loaded tank (coil, varactors,
+bank, buffer input, the pair's output conductance); the loss is thermal at the run's
+temperature; f_m lies in the 1/f^2 region and well below f0 (the code refuses
+f_m > f0/10). Left out: the pair's noise in the voltage-limited regime (pair in triode
+at the swing's peak, likely in low-noise mode near the supply) beyond the growth of
+gamma A_cl / A; the common-source node's capacitance, which widens the switching window
+and adds noise; flicker noise and its upconversion (the 1/f^3 region).
+
+### 2. Tail current noise near 2 f0 (`tail_2f0_dbc_hz`)
+
+    L = (i_n^2 / 2) * (4 / (3 pi))^2 * 2 |Z|^2 / A^2
+      = 10 log10[ (4 / (3 pi))^2 i_n^2 R_p^2 / A^2 * (f0 / (2 Q f_m))^2 ]
+
+i_n is the tail's output noise current density at 2 f0 (A/rtHz). The pair steers
+(I + i_n) s(t) / 2 into the differential tank. Noise near 2 f0 is brought next to f0 by
+s's fundamental (4/pi) and by its third harmonic (4/(3 pi)), each carrying half of the
+product there. Of the tail noise, the half in quadrature with the carrier's second
+harmonic (i_n^2 / 2) lands in quadrature with the carrier, and both paths add:
+(1/2) (1/2) (4/pi + 4/(3 pi)) = 4/(3 pi). The in-phase half lands as amplitude noise,
+(1/2) (1/2) (4/pi - 4/(3 pi)) = 2/(3 pi), and the limit removes it. A test mixes a tone
+at 2 f0 + d with a square wave by FFT and finds both numbers. At the current-limited
+amplitude the form reads (4/9) (i_n / I)^2 (f0 / (2 Q f_m))^2: the tail's relative
+current noise near 2 f0.
+
+Rael and Abidi identify tail noise near 2 f0 as the tail's main path into phase noise.
+The resonant emitter inductor exists to lower exactly this i_n (in the paper on low-noise
+biasing by resonant inductive degeneration of the tail current source, section 3.3, the
+tail's share of its example's phase noise falls from 60% to 10%).
+
+Assumptions: hard switching (a square s(t); a softer switching function has weaker
+harmonics and converts less, so the form errs high); all of i_n reaches the pair (the
+common-source node's capacitance, which shunts part of it, is ignored, which also errs
+high); i_n is flat over 2 f0 +- f_m. Left out: tail noise near 4 f0 and higher even
+harmonics.
+
+### 3. Low-frequency tail noise through current pushing (`tail_lf_dbc_hz`)
+
+    L = 10 log10[ (K_I i_n)^2 / (2 f_m^2) ]
+
+i_n is the tail's output noise current density at f_m (A/rtHz): base shot noise and the
+filter resistor's noise into the bias node's impedance, and the reference's noise through
+the filter (DR-2). K_I (Hz/A) is the measured current pushing. Assumptions: the frequency
+follows the tail current quasi-statically at f_m (far below the tank's bandwidth and the
+bias network's corner) and linearly over the noise. The resonant emitter inductor is a
+short at f_m and does not lower this term; its budget is -125 dBc/Hz.
+
+### 4. Varactor gate-bias noise (`varactor_bias_dbc_hz`, `gate_bias_noise`)
+
+    v_n^2 = 4 k T R_b / (1 + (2 pi f_m R_b C_g)^2)          each gate node, V^2/Hz
+    S_f   = 2 (Kvco / 2)^2 v_n^2                              Hz^2/Hz
+    L     = 10 log10[ S_f / (2 f_m^2) ]
+
+Each side's bias resistor R_b drives its own gate node, whose capacitance to AC ground
+C_g is the coupling capacitor plus the varactor. A gate voltage moves only its own half
+of the varactor, so it tunes through Kvco/2; the two sides are uncorrelated and add as
+powers. Above the R_b C_g corner v_n^2 tends to 4 k T / (R_b (2 pi f_m C_g)^2), which is
+why a large R_b helps. Assumptions: Kvco taken at the point of interest (the worst case
+is its peak); R_b's noise thermal. Left out: flicker noise of the bias resistor and of
+the bias source; the Vtune source's noise, which belongs to the loop filter and is
+printed apart (per kohm of source resistance: `fm_dbc_hz(f_m, |Kvco| sqrt(4 k T 1e3))`),
+not added.
+
+### 5. Sum (`total_dbc_hz`)
+
+    L_total = 10 log10( sum 10^(L_i / 10) )
+
+The contributors are taken as uncorrelated.
+
+## What the estimate leaves out
+
+Flicker noise and the 1/f^3 region; amplitude-to-phase conversion through the varactors;
+the buffer's and the divider's noise and their load's noise; supply and substrate noise;
+correlation between contributors; any noise that .noise at the bias point does not show
+(the devices are silent in transient). Each input (A and f0 from a transient; R_p, Q,
+gamma and the noise densities from .noise and .ac; K_I and Kvco from sensitivity runs)
+carries its own run's error.
+
+## Checks
+
+`tests/test_noise.py` compares every contributor with a number computed by hand (written
+beside each test), shows that the factor-2 conventions move the result by the steps in
+the table above, checks 4/(3 pi) and 2/pi against a square-wave mixing by FFT, and shows
+that non-physical input (negative or zero resistance, amplitude or density, NaN, an offset
+not well below f0, a zero sensitivity) fails with a clear error.

@@ -1,0 +1,23 @@
+# Test cases of the measurement code
+
+Inputs that tests/test_wave.py reads. The deck `wrdata_rc.sp` (an RC low-pass, plain
+ngspice devices) writes `wrdata_tran.dat`, `wrdata_ac.dat` (complex v(out) as two
+columns under one name) and `wrdata_noise.dat` with `set wr_singlescale` and
+`set wr_vecnames`, as the benches write their tables; the files here were written by
+it with ngspice-45, and a test runs it again and compares.
+
+Broken cases, each made from `wrdata_noise.dat` or `wrdata_tran.dat`, each of which
+read_table must refuse with the file's name and the cause:
+
+| File | Fault |
+|---|---|
+| empty.dat | no bytes |
+| header_only.dat | names, no rows |
+| no_header.dat | rows without the names line (wr_vecnames not set) |
+| garbled_cell.dat | a letter O in an exponent |
+| ragged.dat | last row cut short |
+| nan_cell.dat | a nan cell |
+| decreasing_scale.dat | two rows swapped |
+| appended.dat | a second table appended below the first |
+| missing_column.dat | onoise_spectrum absent |
+| no_singlescale.dat | a scale column per vector (wr_singlescale not set) |
