@@ -19,12 +19,12 @@ VBK bk 0 {vbk}
 VCK ck 0 1.0
 XQK ck bk ek 0 npn13G2 Nx=10 selft=0 dtemp={dtk}
 XLK ek 0 coil_emitter
-.ic v(xh.xdut.outp)={vdd+0.1} v(xh.xdut.outn)={vdd-0.1}
+.ic v(xh.xdut.outp)={vdd+sdc*pstep+0.005} v(xh.xdut.outn)={vdd+sdc*pstep-0.005}
 .options method=trap reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xh.xdut.cs) v(xh.xdut.e) v(xh.xdut.vb) v(xh.xdut.xt.xq.t) @r.xh.xdut.xle.re[i] v(ck) v(ek) i(vck)
+save v(xh.xdut.cs) v(xh.xdut.e) v(xh.xdut.vb) v(xh.xdut.xt.xq.t) l.xh.xdut.xle.le#branch v(ck) v(ek) i(vck)
 let runs = 0
 foreach lnv 1 0
   alterparam lnp=$lnv
@@ -34,7 +34,7 @@ foreach lnv 1 0
   reset
   tran 2p 40n 20n 8p
   let runs = runs + 1
-  wrdata hr-tran-{$lnv}.txt v(xh.xdut.cs) v(xh.xdut.e) v(xh.xdut.vb) v(xh.xdut.xt.xq.t) @r.xh.xdut.xle.re[i]
+  wrdata hr-tran-{$lnv}.txt v(xh.xdut.cs) v(xh.xdut.e) v(xh.xdut.vb) v(xh.xdut.xt.xq.t) l.xh.xdut.xle.le#branch
   meas tran vbop avg v(xh.xdut.vb) from=30n to=40n
   meas tran dtop avg v(xh.xdut.xt.xq.t) from=30n to=40n
   alterparam vbk=$&vbop

@@ -13,7 +13,7 @@ pushing: supply pushing in each mode and band at Vtune 0.6 V, from DC to tens of
 .include benches/cml_div2.spice
 .include benches/harness.spice
 .include benches/tb.spice
-.ic v(xh.xdut.outp)={vdd+0.1} v(xh.xdut.outn)={vdd-0.1}
+.ic v(xh.xdut.outp)={vdd+sdc*pstep+0.005} v(xh.xdut.outn)={vdd+sdc*pstep-0.005}
 .options method=trap reltol=1e-4
 .control
 set wr_singlescale

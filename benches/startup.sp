@@ -10,7 +10,7 @@ startup: low-power mode, band 01, Vtune 0.6 V, from a 1 mV differential kick at 
 .include benches/cml_div2.spice
 .include benches/harness.spice
 .include benches/tb.spice
-.ic v(xh.xdut.outp)={vdd+0.0005} v(xh.xdut.outn)={vdd-0.0005}
+.ic v(xh.xdut.outp)={vdd+sdc*pstep+0.0005} v(xh.xdut.outn)={vdd+sdc*pstep-0.0005}
 .options method=trap reltol=1e-4
 .control
 set wr_singlescale

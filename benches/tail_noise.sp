@@ -6,10 +6,15 @@ tail_noise: resonant tail against a plain npn13G2 tail at equal current (.op and
 * within 1%.
 * Output noise current of each tail: 0 V sense source in the collector, CCVS (1 V/A) -> A/rtHz as V/rtHz.
 * Pins: PWL sources into kit buffers sg13g2_buf_1 on vdig; the buffer outputs drive the macro's raw pins.
-* Figures, one line per mode (LN = low noise 3 mA first, then LP = low power 1.5 mA):
-*   itail_ma, icmatch_pct, suppression_db (least over 4.70-5.06 GHz), resonance_ghz (least resonant-tail
-*   noise over 3.5-6.5 GHz), inoise_1mhz_pa (resonant tail's output noise current at 1 MHz).
-* A figure that is missing or out of its sane range stops the run with an ngspice error (DR-8).
+* The deck prints, one line per mode (LN = low noise 3 mA first, then LP = low power 1.5 mA), itail_ma and
+* icmatch_pct, and writes both spectra and the resonant tail's noise near 1 MHz; meas/post_tail_noise.py
+* prints suppression_db (least over 4.70-5.06 GHz, one per mode), resonance_*_ghz and inoise_1mhz_*_pa.
+* A current or match out of its sane range stops the run with an ngspice error, and the post script exits
+* non-zero on a missing table (DR-8). The plain tail ships with the product as this comparison.
+* The benches/tail_fixture.spice copy of the resonant side serves bench phase_noise.
+* Transients: 0.
+
+.include top/coil_emitter.spice
 
 vdd vdd 0 {vdd}
 vdg vdg 0 {vdig}
@@ -47,6 +52,8 @@ hn2 nout2 0 vsense2 1
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 * working vectors live in the const plot, visible from every analysis
 setplot const
 let fails = 0
@@ -81,12 +88,14 @@ foreach lnpin 1 0
   * noise at 2f0 and around it: lin 20 MHz steps from 3.5 GHz hit 4.70 and 5.06 GHz exactly
   noise v(nout1) iref1 lin 151 3.5g 6.5g
   setplot previous
+  wrdata tn-res-{$lnpin}.txt onoise_spectrum
   set pr = $curplot
   setplot const
   let f = {$pr}.frequency
   let nr = {$pr}.onoise_spectrum
   noise v(nout2) iref2 lin 151 3.5g 6.5g
   setplot previous
+  wrdata tn-plain-{$lnpin}.txt onoise_spectrum
   set pp = $curplot
   setplot const
   let np = {$pp}.onoise_spectrum
@@ -113,6 +122,7 @@ foreach lnpin 1 0
   end
   noise v(nout1) iref1 lin 3 0.9meg 1.1meg
   setplot previous
+  wrdata tn-lf-{$lnpin}.txt onoise_spectrum
   set p1 = $curplot
   setplot const
   let n1v = {$p1}.onoise_spectrum
@@ -124,9 +134,6 @@ foreach lnpin 1 0
   end
   echo "itail_ma = $&itail"
   echo "icmatch_pct = $&match"
-  echo "suppression_db = $&supmin"
-  echo "resonance_ghz = $&fres"
-  echo "inoise_1mhz_pa = $&n1m"
   echo "info: ln pin $lnpin, plain-tail iref $&mid A, plain-tail ic $&it2 A"
 end
 if fails > 0

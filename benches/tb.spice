@@ -9,7 +9,7 @@
 *   pstep     the pushing step: 30 mV inward from the corner's supply, never outside 1.14-1.26 V
 *   iinj tinj extra tail current drawn from the CS node from tinj (s), with a 0.5 ns edge: a test
 *             current that measures the current pushing K_I; iinj (A) per 1.5 mA of the mode's tail
-*             current (so 30e-6 is 2% in either mode)
+*             current (so 30e-6 is 2% in either mode); i(viinj) reads it
 * Defaults: band 01 at Vtune 0.6 V in low-noise mode, enabled from the start, no step.
 .param lnp=1 b1=0 b0=1 vt=0.6 et0=1 ten=1 sdc=0 sstep=0 tvdd=1 iinj=0 tinj=1
 * Supplies: VDD ({vdd}, the macro and its IREF), VDIG ({vdig}, pin buffers); the divider has
@@ -24,4 +24,5 @@ VET ets 0 PWL(0 {et0*vdig} {ten} {et0*vdig} {ten+0.1n} {vdig})
 VB1 b1s 0 {b1*vdig}
 VB0 b0s 0 {b0*vdig}
 XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
-IINJ xh.xdut.cs 0 PWL(0 0 {tinj} 0 {tinj+0.5n} {iinj*(1+lnp)})
+VIINJ xh.xdut.cs ninj 0
+IINJ ninj 0 PWL(0 0 {tinj} 0 {tinj+0.5n} {iinj*(1+lnp)})

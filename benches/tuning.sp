@@ -9,12 +9,12 @@ tuning: each mode and band at Vtune 0.2 and 1.0 V, the whole VCO on transistors
 * Varactor gates start at their settled level: the operating point puts them at VVAR, which is
 * where their average settles (no DC current through Rb); the run prints the average's residual
 * offset once the swing has built up, and the drift of the frequency over the window.
-* Transients: 16 (2 modes x 4 bands x 2 Vtune), 40 ns each from a 0.2 V differential start.
+* Transients: 16 (2 modes x 4 bands x 2 Vtune), 40 ns each from a 10 mV differential start.
 .include top/vco.spice
 .include benches/cml_div2.spice
 .include benches/harness.spice
 .include benches/tb.spice
-.ic v(xh.xdut.outp)={vdd+0.1} v(xh.xdut.outn)={vdd-0.1}
+.ic v(xh.xdut.outp)={vdd+sdc*pstep+0.005} v(xh.xdut.outn)={vdd+sdc*pstep-0.005}
 .options method=trap reltol=1e-4
 .control
 set wr_singlescale

@@ -12,18 +12,18 @@
 * tail 1.5 mA. Each unit has an emitter rppd of N*R_E = 153 ohm (R_E = 15.33 ohm in coil_emitter) and is fed at
 * its base through N*R_f from node Y, while the tail is fed from Y through R_f: every base drop and every
 * emitter drop is equal (DR-1), at every beta (270 to 2700 over the corners, schematic op).
-* Node Y is driven by a PMOS source follower (gate X, source Y) with a 25 uA PMOS source from VDD: a beta
-* helper, so the base currents come from that source and not from I_X (a plain mirror would lose N/beta,
+* Node Y is driven by a PMOS source follower (gate X, source Y) with a PMOS source of about 30 uA from VDD:
+* a beta helper, so the base currents come from that source and not from I_X (a plain mirror would lose N/beta,
 * up to 4% at beta 270). Its loop: Y -> N*R_f (bypassed by C_B) -> unit base -> unit collector (X) -> follower
 * -> Y; C_X on X is the dominant pole. Loop gain (schematic .ac, voltage injected at the follower's gate, five
-* corners, both modes): 37 to 82 dB at DC, unity at 45 to 147 MHz, phase margin 77.5 to 85 deg.
+* corners, both modes): 42 to 93 dB at DC, unity at 44 to 142 MHz, phase margin 77 to 85 deg.
 * The follower also sets the unit's collector one |V_GS| below Y (0.35 to 0.63 V over corners and modes,
 * schematic op), so the unit runs at a V_CE near the tail's and the mirror's output sees a V_DS near its diode's.
 * VB filter R_f C_f (10 kohm, 253 pF, 2.5 us at tt, 3.0 us with rppd and MIM both wcs) keeps the unit's and the
 * mirror's noise off VB and sets the impedance into which the tail's base shot noise and R_f's own noise flow
-* at 1 MHz (DR-2). Enable: the tail current settles within 1% 13 to 18.4 us after en_bias rises (schematic
+* at 1 MHz (DR-2). Enable: the tail current settles within 1% 13.1 to 18.6 us after en_bias rises (schematic
 * transient, five corners, no overshoot); 8 time constants at wcs are 24 us (DR-10).
-* Current of the block: 525 to 542 uA from VDD over the corners, IREF's 100 uA included (schematic op): 
+* Current of the block: 526 to 539 uA from VDD over the corners, IREF's 100 uA included (schematic op):
 * IREF 100 + 50 + I_X 300 + follower source about 30 + VBN 50 uA. This moves the 0.3 mA budget: I_X must be
 * one tenth of the tail (Nx = 1 is the smallest unit), and the supply rows keep room (LN 3 + 1.8 + 0.54 =
 * 5.3 mA against 8 mA, LP 3.8 mA against 5 mA).
@@ -42,35 +42,36 @@ XMLP2 LNR LNB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=
 * ---- IREF input and mirrors. Every mirror device is a self-cascode: a long bottom device (L = 4 um NMOS,
 * 2 um PMOS) under a top device with the same gate and four times its W/L, so that each bottom device sees
 * nearly the same small V_DS whatever its output voltage (a plain L = 4 um NMOS pair lost 2% per 0.1 V of
-* V_DS difference at ss_cold, schematic op); the self-cascode copy errs about 1% per 0.1 V.
+* V_DS difference at ss_cold, schematic op); the self-cascode copy errs about 0.6% per 0.1 V (schematic op).
 * IREF input: NMOS diode, 2 units of w=10u l=4u at 50 uA each. It stays a diode in power-down, so the
 * reference source always has a path.
 XMN1 N1 IREF VSS VSS sg13_lv_nmos w=20u l=4u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
-XMN1C IREF IREF N1 VSS sg13_lv_nmos w=20u l=1u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
+XMN1C IREF IREF N1 VSS sg13_lv_nmos w=40u l=2u ng=4 as=6.6p ad=6p ps=45.2u pd=13.4u
 * one unit: 50 uA into the PMOS diode, gate straight on IREF. Power-down: XMNS opens the branch. A pass switch
 * in the gate (first cut) put its channel noise on the mirror's gate: 49 pA/rtHz of the tail's 1 MHz noise at
 * ss_cold (schematic .noise); in the drain, above the self-cascode, it adds neither noise nor error (its few mV
 * are taken by the top device).
 XMN2 N2 IREF VSS VSS sg13_lv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-XMN2C DN IREF N2 VSS sg13_lv_nmos w=10u l=1u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-XMNS GP ENR DN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMN2C DN IREF N2 VSS sg13_lv_nmos w=20u l=2u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
+XMNS GP ENR DN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=11.4u pd=5.6u
 
-* ---- PMOS mirror, unit w=10u l=2u (bottom) + w=10u l=0.5u (top) at 12.5 uA; V_S - V_GP about 0.6 to 0.7 V
+* ---- PMOS mirror, unit w=10u l=2u (bottom) + w=20u l=1u (top) at 12.5 uA
 * diode: 4 units = 50 uA
 XMP1 P1 GP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=6.6p ad=6p ps=45.2u pd=13.4u
-XMP1C GP GP P1 VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=6.6p ad=6p ps=45.2u pd=13.4u
+XMP1C GP GP P1 VDD sg13_lv_pmos w=80u l=1u ng=8 as=12.9p ad=12p ps=89.8u pd=18.7u
 * pull-up of the mirror gate in power-down: every PMOS output off
 XMPU GP ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * I_X: 24 units = 300 uA into X
 XMPX PX GP VDD VDD sg13_lv_pmos w=240u l=2u ng=24 as=37.4p ad=36p ps=258u pd=63.6u
-XMPXC X GP PX VDD sg13_lv_pmos w=240u l=0.5u ng=24 as=37.4p ad=36p ps=258u pd=63.6u
-* follower's source: 2 units, 29 to 33 uA into Y (schematic op); carries the base currents (up to 12 uA at beta 270 in LN) and
+XMPXC X GP PX VDD sg13_lv_pmos w=480u l=1u ng=48 as=73.4p ad=72p ps=506u pd=114u
+* follower's source: 2 units, 28 to 33 uA into Y (schematic op); carries the base currents (up to 12 uA at
+* beta 270 in LN) and
 * the follower's own bias. A plain device (its accuracy does not matter): it saturates at a smaller V_DS,
 * which Y needs at ff_hot_lowv (Y up to 0.94 V at VDD = 1.14 V).
 XMPY Y GP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
 * VBN branch: 4 units = 50 uA
 XMPV PV GP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=6.6p ad=6p ps=45.2u pd=13.4u
-XMPVC VBN GP PV VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=6.6p ad=6p ps=45.2u pd=13.4u
+XMPVC VBN GP PV VDD sg13_lv_pmos w=80u l=1u ng=8 as=12.9p ad=12p ps=89.8u pd=18.7u
 
 * ---- beta helper: PMOS source follower, gate X, source Y, drain VSS; body on its source (own n-well) so that
 * |V_GS| stays near V_T and X (the units' collector) stays about 0.45 V or more above VSS at every corner.
@@ -95,13 +96,14 @@ XRB1I Y1H Y1I VSS rppd w=1u l=38.7u b=0
 XRB1J Y1I B1 VSS rppd w=1u l=38.7u b=0
 * bypass of the unit's base resistors at 1 MHz: without it their thermal noise and the unit's base shot noise
 * (about 55 nV/rtHz across 100 kohm) reach Y, because the loop holds the unit's V_BE, and through R_f C_f the
-* tail: 143 pA/rtHz at 1 MHz in LN at tt without C_B, 55 pA/rtHz with 2 x 8.45 pF (schematic .noise).
+* tail: 143 pA/rtHz at 1 MHz in LN at tt without C_B, 53 pA/rtHz with 2 x 8.45 pF (schematic .noise).
 XCB1A Y1 B1 cap_cmim w=75u l=75u
 XCB1B Y1 B1 cap_cmim w=75u l=75u
 XQR1 X B1 E1 VSS npn13G2 Nx=1
 * emitter rppd N*R_E: 153.0 ohm at tt (schematic op; 166 at ss_cold, 140 at ff_hot). R_E is a plain resistor
 * with no corner, so rppd's +-9% corner is the one error this match cannot remove: it moves the tail current
-* by about 0.66 * 9% * I R_E / (V_T + I R_E + I_B R_f), -3.9% to +3.4% in LN (five corners, V_CE 0.45 to 0.9 V).
+* by about 9% * I R_E / (V_T + I R_E + I_B R_f). The tail current spans -4.2% to +3.7% in LN and -2.9% to
+* +3.9% in LP over the five corners and V_CE 0.45 to 0.9 V (schematic op; mirror and self-heating included).
 XRE1 E1 VSS VSS rppd w=10u l=5.62u b=0
 
 * unit 2, on in LP only (LN = 0: XPS2 on, XMB2 off; LN = 1: XPS2 off, base held at VSS by XMB2)
@@ -125,7 +127,7 @@ XRE2 E2 VSS VSS rppd w=10u l=5.62u b=0
 * ---- VB filter: R_f = 10 kohm (one unit of the N*R_f strings, 10.0 kohm at tt), C_f = 30 x 8.45 pF = 253 pF.
 * R_f: its base-current drop (up to 0.12 V at beta 270, ff_hot_lowv) keeps Y below VDD - 0.2 V at 1.14 V.
 * C_f: the tail's base shot noise and R_f's noise into 1/(omega C_f) = 630 ohm at 1 MHz are the largest terms
-* of the tail's 1 MHz noise; 36 to 68 pA/rtHz total over corners and modes (benches/tail_noise.sp, schematic).
+* of the tail's 1 MHz noise; 33 to 64 pA/rtHz total over corners and modes (benches/tail_noise.sp, schematic).
 * ---- VB filter: R_f = 10 kohm (one unit of the N*R_f strings), C_f = 30 x 8.45 pF = 253 pF
 XRF Y VB VSS rppd w=1u l=38.7u b=0
 XCF01 VB VSS cap_cmim w=75u l=75u

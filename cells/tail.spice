@@ -8,8 +8,8 @@
 .subckt tail CS E VB EN VDD VSS
 
 * Tail device. Nx = 10 (the kit's largest, DR-7 asks Nx >= 8): 0.30 mA per emitter stripe in LN, so a
-* low knee and a low V_BE (0.83 V at 3 mA, tt, self-heating on, schematic op) for headroom; one stripe is the bias block's
-* reference unit, which makes the mirror ratio 10 (LN) with equal current density.
+* low knee and a low V_BE (0.83 V at 3 mA, tt, self-heating on, schematic op) for headroom; one stripe is
+* the bias block's reference unit, which makes the mirror ratio 10 (LN) with equal current density.
 * Substrate bn to VSS. Self-heating stays on (kit default).
 XQ CS VB E VSS npn13G2 Nx=10
 

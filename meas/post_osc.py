@@ -13,7 +13,7 @@ from meas.wave import MeasError, frequency, read_table, swing_ppd
 
 T0, T1 = 40e-9, 60e-9          # settled window of the deck's 60 ns runs
 MODES = {"1": "ln", "0": "lp"}
-RE = "@r.xh.xdut.xle.re[i]"
+RE = "l.xh.xdut.xle.le#branch"
 
 
 def main():

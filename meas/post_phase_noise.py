@@ -3,10 +3,10 @@
 ngspice has no periodic noise analysis; every figure here is an estimate from .noise, .ac and
 transient runs (docs/phase-noise.md). Reads what benches/phase_noise.sp wrote in $SIGNOFF_DIR:
   pn-tail-lf-<ln>.txt, pn-tail-hf-<ln>.txt   tail fixture's output noise current (A/rtHz)
-  pn-z-<ln>-<band>-<vt>.txt                  loaded tank's differential impedance, pair off
-  pn-gate-<ln>-<band>-<vt>.txt               noise on one varactor gate (V/rtHz) near 1 MHz
+  pn-gate-<ln>-<vt>.txt                      noise on one varactor gate (V/rtHz) near 1 MHz
   pn-tran-<ln>-<band>-<vt>.txt               oscillation with a test-current step at T_STEP
-For each mode and band, the estimate at each Vtune point is the power sum of four contributors
+The loaded tank's R_p is pi A / (2 I_tail) and its Q is R_p / (2 pi f0 L_diff). For each mode and
+band, the estimate at each Vtune point is the power sum of four contributors
 (tank loss with the pair's excess factor, tail noise near 2f0, upconverted tail noise at 1 MHz
 through K_I, varactor gate-bias noise through Kvco/2 per side); the worst Vtune is printed as
 pn_<mode>_dbc_hz, with its contributors. The Vtune source's noise per kohm is printed apart and
@@ -23,14 +23,14 @@ from meas.wave import MeasError, frequency, read_table, swing_ppd
 
 F_M = 1e6                      # offset (Hz)
 GAMMA = 1.5                    # channel noise factor of the 0.13 um pair (assumption, see doc)
-T_STEP = 30e-9                 # test-current step of the deck
-W1 = (20e-9, 30e-9)            # before the step
-W2 = (40e-9, 52e-9)            # after the step
+L_DIFF = 2.5e-9                # differential inductance of the tank coil model (top/coil_tank.spice)
+W1 = (16e-9, 26e-9)            # before the deck's test-current step at 26 ns
+W2 = (34e-9, 46e-9)            # after it
 MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 VTS = ("0.2", "0.4", "0.6", "0.8", "1.0")
-RE = "@r.xh.xdut.xle.re[i]"
-IINJ = "@iinj[current]"
+RE = "l.xh.xdut.xle.le#branch"
+IINJ = "i(viinj)"
 OUTP, OUTN = "v(xh.xdut.outp)", "v(xh.xdut.outn)"
 
 
@@ -41,24 +41,6 @@ def at(freq, y, f, what):
         raise MeasError(f"{what}: {f:.4g} Hz lies outside the sweep "
                         f"[{freq[0]:.4g}, {freq[-1]:.4g}] Hz")
     return float(np.interp(math.log10(f), np.log10(freq), np.asarray(y, float)))
-
-
-def tank(path):
-    """Peak |Z| (ohm), its frequency and Q from the -3 dB width of the differential impedance."""
-    d = read_table(path, ["zd"])
-    f, z = d["frequency"], np.abs(d["zd"])
-    k = int(np.argmax(z))
-    if k in (0, z.size - 1):
-        raise MeasError(f"{path}: the impedance peak lies at the sweep's edge")
-    level = z[k] / math.sqrt(2.0)
-    lo = np.flatnonzero(z[:k] < level)
-    hi = np.flatnonzero(z[k:] < level)
-    if lo.size == 0 or hi.size == 0:
-        raise MeasError(f"{path}: the -3 dB points lie outside the sweep")
-    i, j = lo[-1], k + hi[0]
-    f_lo = np.interp(level, [z[i], z[i + 1]], [f[i], f[i + 1]])
-    f_hi = np.interp(level, [z[j], z[j - 1]], [f[j], f[j - 1]])
-    return float(z[k]), float(f[k]), float(f[k] / (f_hi - f_lo))
 
 
 def oscillation(path):
@@ -95,11 +77,14 @@ def main():
             try:
                 for vt in VTS:
                     tag = f"{ln}-{band}-{vt}"
-                    r_p, f_ac, q = tank(os.path.join(run, f"pn-z-{tag}.txt"))
-                    g = read_table(os.path.join(run, f"pn-gate-{tag}.txt"), ["onoise_spectrum"])
+                    g = read_table(os.path.join(run, f"pn-gate-{ln}-{vt}.txt"), ["onoise_spectrum"])
                     v_g = at(g["frequency"], g["onoise_spectrum"], F_M, "gate noise")
                     f0, amp, i_tail, k_i = oscillation(os.path.join(run, f"pn-tran-{tag}.txt"))
                     i_2f0 = at(hf["frequency"], hf["onoise_spectrum"], 2 * f0, "tail noise at 2f0")
+                    # loaded tank from the current-limited amplitude: reads R_p low where the
+                    # swing is voltage-limited, which reads the tank term high (safe side)
+                    r_p = math.pi * amp / (2.0 * i_tail)
+                    q = r_p / (2.0 * math.pi * f0 * L_DIFF)
                     pts[float(vt)] = dict(r_p=r_p, q=q, v_g=v_g, f0=f0, amp=amp,
                                           i_tail=i_tail, k_i=k_i, i_2f0=i_2f0)
             except MeasError as err:
@@ -140,7 +125,7 @@ def main():
             values.collect(got, (f"pn_{mode}_dbc_hz", band), total)
     keys = [(f"pn_{m}_dbc_hz", b) for m in MODES.values() for b in BANDS]
     values.require(got, keys, what="post_phase_noise (estimate)")
-    print("ESTIMATE: every pn figure below is an estimate from .noise, .ac and transients")
+    print("ESTIMATE: every pn figure below is an estimate from .noise and transients")
     values.emit_all(got, keys)
 
 

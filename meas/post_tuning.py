@@ -25,8 +25,8 @@ def point(run, ln, band, vt):
     f = frequency(t, vd, T0, T1)
     tc, fc = cycle_frequency(t, vd, T0, T1)
     slope = drift(tc, fc, tc[0], tc[-1]).slope               # Hz/s
-    gate = 0.5 * (d["v(xh.xdut.xvar.gp)"] + d["v(xh.xdut.xvar.gn)"]) - d["v(xh.vvar)"]
-    offset = drift(t, gate, T0, T1).mean                     # V
+    offset = max((abs(drift(t, d[g] - d["v(xh.vvar)"], T0, T1).mean)
+                  for g in ("v(xh.xdut.xvar.gp)", "v(xh.xdut.xvar.gn)")))   # V, the worse gate
     return f, offset, slope
 
 

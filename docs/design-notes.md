@@ -61,3 +61,38 @@ Each entry names the run that showed it (schematic unless said otherwise). Newes
 14. **Settling read short** on a record ending near its 90% time (15.6 ns for 23 ns). Fix: a trend
     check refuses a record that has not settled.
 15. **Settling refused a valid run** whose first row ngspice writes at 5e-14 s with `uic`. Fixed.
+
+## Tail and bias
+
+16. **Base current taken from the reference.** A plain mirror loses N/beta of its current; beta
+    of npn13G2 runs from 270 (ff_hot_lowv) to 2700 (ss_cold_highv) at the operating points, so
+    the tail current moved by 0.4 to 4%. Fix: a PMOS source-follower beta helper drives the base
+    node; its loop's phase margin is 77 to 85 degrees (scratch .ac runs, five corners).
+17. **Mirror copy error with V_DS**, about 2% per 0.1 V with plain long-channel MOS mirrors
+    (292-312 uA for 300 uA). Fix: self-cascode mirrors, 298-305 uA.
+18. **Reference base-resistor noise reached the tail**: 143 pA/rtHz at 1 MHz through the helper
+    loop. Fix: each unit's base resistor bypassed with 2 x 8.45 pF; 53 pA/rtHz at tt.
+19. **An enable pass switch in the mirror's gate** added 49 pA/rtHz at ss_cold. Fix: the switch
+    moved to the drain, above the self-cascode.
+20. **Emitter wire load detuned the resonance** by about 150 MHz (LP suppression 15.1 dB). Fix:
+    base-emitter MIM cut from 260 to 233 fF.
+21. **Silent transient-op fallback** with two bias copies at ss_cold in LP gave wrong currents.
+    Fix: rshunt = 1e12 and a narrower search range for the plain tail's reference.
+
+## Whole circuit
+
+22. **A large differential start kicked the varactor gates.** `.ic` of +-0.1 V on the tank forced a
+    0.2 V drop across the 3.2 ohm coil at the operating point (62 mA), and the AC-coupled gates kept
+    the charge of that forced state: the average of each gate sat 5 to 6 mV off VVAR, in opposite
+    directions. The pushing bench's DC run, whose `.ic` named the unstepped supply, showed the fast
+    pushing instead of the DC one. Fix: a +-5 mV start about the run's own supply level; the
+    tuning bench now prints the worse gate's offset, not their mean.
+23. **Fast supply pushing is 0.8 Kvco** (second review of the plan, case 1). Bench pushing at tt:
+    243 to 439 MHz/V for a 30 mV step read 12 to 22 ns after it, 7 to 17 MHz/V when settled. Cause:
+    the tank's average voltage is VDD, Cc passes a supply step to the varactor gates, which R_b
+    (2 Mohm, corner about 10 kHz) returns to VVAR only slowly, while the wells stay at VTUNE. Not
+    fixed: R_b small enough to hold the gates up to 50 MHz would be about 100 ohm and load the
+    tank; a well that follows VDD through a capacitor matches the gate only above the loop
+    filter's corner and leaves pushing of 0.8 Kvco from about 10 kHz to a few MHz. The remedy is
+    an architecture change (tuning referred to the tank's supply, or a regulated tank supply);
+    the row stays pending.

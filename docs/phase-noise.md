@@ -132,6 +132,30 @@ correlation between contributors; any noise that .noise at the bias point does n
 gamma and the noise densities from .noise and .ac; K_I and Kvco from sensitivity runs)
 carries its own run's error.
 
+## How bench phase_noise gets its inputs
+
+Per mode, band and Vtune (0.2, 0.4, 0.6, 0.8, 1.0 V), from its own runs (no results are
+shared with other benches):
+- f0, the differential amplitude A and the tail current I_tail: a transient of the whole
+  VCO, averaged over 16-26 ns;
+- K_I: f0 again over 34-46 ns after a test current of 2% of the mode's tail current is
+  drawn from CS at 26 ns; the varactor gates hold their charge over that time, as they do
+  at 1 MHz;
+- R_p = pi A / (2 I_tail) and Q = R_p / (2 pi f0 L_diff), with L_diff = 2.5 nH, the tank
+  coil model's: where the swing is voltage-limited (A below (2/pi) I_tail R_p) this reads
+  R_p low. The tank term then reads high (it goes as F / R_p with F = 1 + gamma here), and
+  the 2f0 term does not depend on R_p, so the estimate errs on the safe side;
+- gamma = 1.5 for the 0.13 um pair: an assumption, taken above the long-channel 2/3 and
+  the often-quoted 1 for short channels, not a measured figure;
+- Kvco: the steeper of the two slopes of f0 against Vtune beside the point;
+- the tail's output noise current at 2 f0 and at 1 MHz: .noise of the tail as it sits in
+  the macro (benches/tail_fixture.spice), collector held at 0.6 V;
+- the gate-bias noise: .noise of the varactor cell at 1 MHz with its tank ports at AC
+  ground (the coil is a few ohm there) and VTUNE ideal; this measures v_n on a gate
+  directly (R_b and the VVAR source into the gate node), in place of the closed form.
+The band's figure is the worst Vtune's total (second review of the plan, case 2). The
+Vtune source's own noise is printed per kohm of source resistance, apart, not added.
+
 ## Checks
 
 `tests/test_noise.py` compares every contributor with a number computed by hand (written
