@@ -51,4 +51,26 @@ schematic; "tt" is 1.2 V, 27 C. Figures from the estimate are marked so. The ful
 every corner is what `signoff run signoff/vco.toml` leaves in
 `build/signoff/vco/spec/table.md`.
 
-RESULTS_TABLE
+| Row (limit) | tt | Worst over the five corners | Source |
+|---|---|---|---|
+| Main: swing at the divider input, each mode (>= 400 mVppd) | LP 583, LN 1151 | 510 (ff_hot_lowv) | schematic, bench osc |
+| Coverage: lowest frequency (<= 2.35 GHz) | 2.206 | 2.294 (ss_cold_highv) | schematic, bench tuning |
+| Coverage: highest frequency (>= 2.53 GHz) | 2.749 (LN) | 2.621 (ff_hot_lowv) | schematic, bench tuning |
+| Coverage: overlap of adjacent bands (>= 0 MHz) | 120 | 82 (ff_hot_lowv) | schematic, bench tuning |
+| Start-up t90, LP, ss_cold (<= 80 ns) | - | 6.8 | schematic, bench startup |
+| Tail headroom margin, ss_cold (>= 0 mV) | - | 422 | schematic, bench headroom |
+| Tail-noise suppression, 4.70-5.06 GHz (>= 8 dB) | LN 21.2, LP 17.6 | 15.7 (ff_hot_lowv, LP) | schematic, bench tail_noise (.noise) |
+| Phase noise at 1 MHz, LN (<= -110 dBc/Hz) | -111.4 | -110.6 (ss_cold_highv) | ESTIMATE from .noise and transients, bench phase_noise |
+| Phase noise at 1 MHz, LP (<= -104 dBc/Hz) | -114.4 | -111.0 (ff_hot) | ESTIMATE, bench phase_noise |
+| Supply pushing (<= 60 MHz/V) | 244-439 | 762 (ss_cold_highv): **missed**, pending | schematic, bench pushing (fast step; settled 7-17 at tt) |
+| Supply current LN, 8 mismatch samples (<= 8 mA) | 4.36-4.77 | - | schematic, bench current |
+| Supply current LP, 8 mismatch samples (<= 5 mA) | 2.92-3.18 | - | schematic, bench current |
+| Project: tail current LN within 5% of 3 mA | 3.060 | 2.918 / 3.112 | schematic, bench osc |
+| Project: tail current LP within 5% of 1.5 mA | 1.533 | 1.473 / 1.560 | schematic, bench osc |
+| Model agreement, control logic rows | not built | | pending |
+
+All figures come from one `signoff run signoff/vco.toml` of this revision (schematic; no block
+is drawn or extracted yet). The stretch phase-noise row (-115 dBc/Hz in LN) is missed: -111.4
+at tt.
+
+![Tuning at tt](docs/plots/tuning_tt.png)

@@ -96,3 +96,18 @@ Each entry names the run that showed it (schematic unless said otherwise). Newes
     filter's corner and leaves pushing of 0.8 Kvco from about 10 kHz to a few MHz. The remedy is
     an architecture change (tuning referred to the tank's supply, or a regulated tank supply);
     the row stays pending.
+24. **Kvco above its 450 MHz/V budget in low-power mode.** Bench phase_noise at tt: the steepest
+    slope is 650 to 837 MHz/V near Vtune 0.4-0.6 V in LP (312 to 379 MHz/V at the LN worst
+    point); the smaller LP swing samples less of the PMOS varactor's steep C-V step. The LP phase
+    noise still meets its row (-114.4 dBc/Hz at tt, -111.0 at ff_hot, estimate); the fast supply
+    pushing scales with it (note 23). Not fixed in this first cut; a spread gate bias (varactor
+    segments at staggered VVAR) would flatten it.
+25. **Upconverted low-frequency tail noise sets the LN phase noise.** Bench phase_noise: K_I is
+    -39 to -69 GHz/A at Vtune 0.2 V in LN (tt), the worst Vtune in every band (second review,
+    case 2), which with the tail's 53 pA/rtHz at 1 MHz gives -111.7 dBc/Hz alone; the row holds
+    by 0.6 dB at ss_cold_highv (-110.6, estimate). The budget of -125 dBc/Hz for this term
+    (DR-2) is missed by about 13 dB; more C_f or a lower K_I is the next step.
+26. **Varactor gates sit up to 12 mV from VVAR after the swing builds.** Bench tuning at tt prints
+    the worse gate's average offset (11.7 mV LN, 10.4 mV LP) and the drift it leaves (up to
+    7.8 MHz/us): about 0.15% of f0 at Kvco 300 MHz/V, within the coverage margins. Without the
+    DR-6 first pass the figures carry it (pending list).
