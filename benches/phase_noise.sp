@@ -7,11 +7,11 @@ phase_noise: ESTIMATE of the phase noise at 1 MHz offset from .noise and transie
 *   tail current (a test current drawn from CS) and f0 again: the current pushing K_I (Hz/A);
 * - .noise of a varactor fixture at 1 MHz, per mode and Vtune: the noise voltage on a varactor gate
 *   (R_b and the gate-bias source into the gate node);
-* R_p of the loaded tank is taken as pi A / (2 I_tail), the current-limited amplitude's, and Q as
-* R_p / (2 pi f0 L_diff): where the swing is voltage-limited this reads R_p low, which reads the
-* tank term high (docs/phase-noise.md), so the estimate errs on the safe side.
-* and per mode, on the tail fixture (benches/tail_fixture.spice, the tail as in the macro): the
-* tail's output noise current near 2f0 and at 1 MHz (.noise). Kvco comes from f0 over Vtune.
+* - .noise of the tail fixture (benches/tail_fixture.spice, the tail as in the macro), per mode:
+*   the tail's output noise current near 2f0 and at 1 MHz.
+* Kvco comes from f0 over Vtune. R_p of the loaded tank is taken as pi A / (2 I_tail), the
+* current-limited amplitude's, and Q as R_p / (2 pi f0 L_diff): where the swing is voltage-limited
+* this reads R_p low, which reads the tank term high (docs/phase-noise.md), the safe side.
 * Figures (meas/post_phase_noise.py): pn_ln_dbc_hz and pn_lp_dbc_hz, one per band (the worst
 * Vtune), each contributor apart, the Vtune source's noise per kohm apart (not added).
 * Runs: 40 transients of the whole VCO; .noise: 4 on the tail fixture, 10 on the varactor fixture.

@@ -4,11 +4,11 @@ tuning: each mode and band at Vtune 0.2 and 1.0 V, the whole VCO on transistors
 *   f_top_ghz     highest frequency, one per mode
 *   overlap_mhz   overlap of each adjacent pair of bands' ranges, per mode (3 pairs)
 *   band_order_faults  adjacent bands whose order is not monotonic (DR-9: code 00 lowest)
-*   gate_offset_mv, drift_mhz_per_us  residual offset of the varactor gates' average from
-*                 their settled level VVAR, and the frequency drift it leaves (DR-6)
-* Varactor gates start at their settled level: the operating point puts them at VVAR, which is
-* where their average settles (no DC current through Rb); the run prints the average's residual
-* offset once the swing has built up, and the drift of the frequency over the window.
+*   gate_offset_mv, drift_mhz_per_us  the worse varactor gate's residual offset of its average
+*                 from its settled level VVAR, and the frequency drift over the window (DR-6)
+* Varactor gates start at VVAR through the operating point, which is where each gate's average
+* settles (no DC current through Rb). The swing's build-up moves each average by some mV, which
+* relaxes only through R_b C_g (about 15 us); no charge-balanced first pass corrects it (pending).
 * Transients: 16 (2 modes x 4 bands x 2 Vtune), 40 ns each from a 10 mV differential start.
 .include top/vco.spice
 .include benches/cml_div2.spice
