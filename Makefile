@@ -63,7 +63,7 @@ PN_SWEEP := 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
 PN_CI := build/signoff/vco.sim.phase_noise/spec/phase_noise/$(CORNER)
 PN_DIR := work/pn-sweep-$(CORNER)
 
-.PHONY: pn-sweep
+.PHONY: pn-sweep pushing-gnd
 pn-sweep:
 	-signoff sim signoff/vco.toml phase_noise --corner $(CORNER)
 	rm -rf $(PN_DIR) && mkdir -p $(PN_DIR) doc/records
@@ -73,3 +73,13 @@ pn-sweep:
 	PN_SWEEP="$(PN_SWEEP)" $(PYTHON) -m meas.pn_sweep $(PN_CI) $(PN_DIR) \
 	  $$(sed -n 's/^\.temp //p' $(PN_CI)/run.sp) $(CORNER) > doc/records/pn-sweep-$(CORNER).md; \
 	  status=$$?; cat doc/records/pn-sweep-$(CORNER).md; exit $$status
+
+# PUSHING HELD TO GROUND, OUTSIDE CI
+# Datasheet figure: fast supply pushing with VTUNE and VVAR on ground, recorded in doc/records/.
+pushing-gnd: deps gds
+	@mkdir -p doc/records
+	signoff sim signoff/records/vco.toml pushing_gnd --corner $(CORNER) > work/pushing-gnd-$(CORNER).txt 2>&1; \
+	  status=$$?; { echo "# Pushing held to ground at $(CORNER)"; echo; \
+	  echo "Bench pushing_gnd (signoff/records/vco.toml), core and tail extracted; fast read 3 to 6 ns after a 30 mV step, MHz/V."; \
+	  echo; echo '```'; grep -E '^(pushing_gnd|  kpush_gnd)' work/pushing-gnd-$(CORNER).txt; echo '```'; } \
+	  > doc/records/pushing-gnd-$(CORNER).md; cat doc/records/pushing-gnd-$(CORNER).md; exit $$status

@@ -51,13 +51,14 @@ foreach vtv 0.2 0.6 1.0
 end
 
 * OSCILLATION, TEST CURRENT, VTUNE STEP
-* gates released at 10 ns, read 11.5-17.5 ns; 2% more pair current from 18 ns, read 21-27 ns;
-* Vtune 50 mV toward mid-range at 27.5 ns through 50 ohm, gates settled again, read 36-42 ns
+* gates released at 10 ns, read 11-14 ns; 2% more pair current from 14.5 ns, read 17.5-20.5 ns;
+* Vtune 50 mV toward mid-range at 21 ns through 50 ohm, gates held again to 28 ns, read
+* 29.5-32.5 ns
 alterparam rvt=50
 alterparam iinj=30e-6
-alterparam tinj=18n
-alterparam tvt=27.5n
-alterparam tsv2=27.5n
+alterparam tinj=14.5n
+alterparam tvt=21n
+alterparam tsv2=21n
 foreach lnv 1 0
   alterparam lnp=$lnv
   alterparam et0=1
@@ -80,7 +81,7 @@ foreach lnv 1 0
           alterparam dvt=0.05
         end
         reset
-        tran 2p 42n 11n 8p
+        tran 2p 33n 11n 8p
         let runs = runs + 1
         wrdata pn-tran-{$lnv}-{$b1v}{$b0v}-{$vtv}.txt v(xh.xdut.outp) v(xh.xdut.outn)
 + l.xh.xdut.xl.l1#branch l.xh.xdut.xl.l2#branch i(viinj) v(xh.vtune)

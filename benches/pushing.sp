@@ -11,11 +11,14 @@ set wr_singlescale
 set wr_vecnames
 save v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)
 let runs = 0
-alterparam tvdd=18n
 
-* SUPPLY-REFERENCED TUNING
-* a: settled at the corner's supply, stepped 30 mV inward at 18 ns (fast read)
-* b: settled at the stepped supply (DC read), stepped back at 18 ns
+* TWO RUNS A POINT
+* a: gates held to 10 ns, read 11.1-14.1 ns (settled); 30 mV inward at 14.5 ns, read
+*    17.5-20.5 ns (fast); back at 21 ns, read 24-27 ns (fast, back)
+* b: settled at the stepped supply, read 11.1-14.1 ns (DC, same time after the start as a)
+alterparam vref=1
+alterparam tvdd=14.5n
+alterparam tvdd2=21n
 foreach lnv 1 0
   foreach b1v 0 1
     foreach b0v 0 1
@@ -24,40 +27,19 @@ foreach lnv 1 0
         alterparam b1=$b1v
         alterparam b0=$b0v
         alterparam vt=$vtv
-        alterparam vref=1
         alterparam sdc=0
         alterparam sstep=1
         reset
-        tran 2p 27n 11n 8p
+        tran 2p 27.1n 11n 8p
         let runs = runs + 1
         wrdata push-a-{$lnv}-{$b1v}{$b0v}-{$vtv}.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)
         alterparam sdc=1
-        alterparam sstep=-1
+        alterparam sstep=0
         reset
-        tran 2p 27n 11n 8p
+        tran 2p 14.2n 11n 8p
         let runs = runs + 1
         wrdata push-b-{$lnv}-{$b1v}{$b0v}-{$vtv}.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)
       end
-    end
-  end
-end
-
-* VTUNE AND VVAR HELD TO GROUND
-* datasheet only: fast read at the Kvco peak, where the gates' lag costs most
-foreach lnv 1 0
-  foreach b1v 0 1
-    foreach b0v 0 1
-      alterparam lnp=$lnv
-      alterparam b1=$b1v
-      alterparam b0=$b0v
-      alterparam vt=0.6
-      alterparam vref=0
-      alterparam sdc=0
-      alterparam sstep=1
-      reset
-      tran 2p 27n 11n 8p
-      let runs = runs + 1
-      wrdata push-g-{$lnv}-{$b1v}{$b0v}-0.6.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)
     end
   end
 end

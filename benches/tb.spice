@@ -3,15 +3,16 @@
 * RUN PARAMETERS
 * lnp: 1 low noise, 0 low power. vref: 1 VTUNE and VVAR stacked on VDD (the application
 * condition), 0 held to ground. sdc/sstep: the supply starts at, or steps by (at tvdd, 1 ns
-* edge), pstep. iinj: test current per 1.5 mA of the mode's tail current, drawn from CS at
+* edge, and back at tvdd2), pstep. iinj: test current per 1.5 mA of the mode's tail current, drawn from CS at
 * tinj. dvt: Vtune step at tvt.
 .param lnp=1 b1=0 b0=1 vt=0.6 vvar=0 vref=1 rvt=1k dvt=0 tvt=1 et0=1 ten=1 sdc=0 sstep=0 tvdd=1
-+ iinj=0 tinj=1
++ iinj=0 tinj=1 tvdd2=2
 * 30 mV inward from the corner's supply, never outside 1.14-1.26 V (DR-7)
 .param pstep={vdd < 1.19 ? 0.03 : -0.03}
 
 * SUPPLIES
-VDD vdd 0 PWL(0 {vdd+sdc*pstep} {tvdd} {vdd+sdc*pstep} {tvdd+1n} {vdd+(sdc+sstep)*pstep})
+VDD vdd 0 PWL(0 {vdd+sdc*pstep} {tvdd} {vdd+sdc*pstep} {tvdd+1n} {vdd+(sdc+sstep)*pstep}
++ {tvdd2} {vdd+(sdc+sstep)*pstep} {tvdd2+1n} {vdd+sdc*pstep})
 VDIG vdig 0 {vdig}
 
 * TUNING SOURCE

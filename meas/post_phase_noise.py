@@ -22,9 +22,9 @@ from meas.wave import MeasError, drift, frequency, read_table, swing_ppd, whole_
 F_M = 1e6                      # offset (Hz)
 GAMMA = 1.5                    # channel noise factor of the 0.13 um pair (assumption, see doc)
 L_DIFF = 2.5e-9                # differential inductance of the tank coil model (top/coil_tank.spice)
-W1 = (11.5e-9, 17.5e-9)        # settled, before the test-current step at 18 ns
-W2 = (21e-9, 27e-9)            # after it, before the Vtune step at 27.5 ns
-W3 = (36e-9, 42e-9)            # after the Vtune step, gates settled again
+W1 = (11.1e-9, 14.1e-9)        # settled, before the test-current step at 14.5 ns
+W2 = (17.5e-9, 20.5e-9)        # 3 to 6 ns after it, before the Vtune step at 21 ns
+W3 = (29.5e-9, 32.5e-9)        # after the Vtune step, gates held again 21-28 ns
 MIN_MOVE = 0.75                # least share of the test current the pair's current must show
 MIN_DVT = 0.03                 # V; the deck steps Vtune 50 mV
 MODES = {"1": "ln", "0": "lp"}

@@ -2,17 +2,17 @@
 
 Reads what benches/pushing.sp wrote in $SIGNOFF_DIR, per mode (ln 1, 0), band and Vtune
 (0.2 V and 0.6 V, the top of the Kvco curve):
-  push-a-<ln>-<band>-<vt>.txt  settled at the corner's supply, stepped inward at 18 ns
-  push-b-<ln>-<band>-<vt>.txt  settled at the stepped supply, stepped back at 18 ns
-  push-g-<ln>-<band>-0.6.txt   as a, with VTUNE and VVAR held to ground (datasheet only)
-The step is read from v(vdd) itself. Fast reads (3 to 9 ns after the step, the varactor gates
-and the bias filter holding their charge) carry supply ripple from the bias corners up to
-about 50 MHz; the DC read compares two settled runs at the same time after their start.
-The frequency still drifts after the start (the bias filter and the tail's temperature settle
-over microseconds), so the fast figure takes the step down and the step back together, in
-which a drift common to both runs cancels; each direction is printed apart as well.
-kpush_mhz_v is the worse magnitude of fast and DC per mode and band; kpush_gnd_mhz_v the
-fast one-way figure of the ground-held runs.
+  push-a-<ln>-<band>-<vt>.txt  settled at the corner's supply (W1), 3 to 6 ns after a 30 mV
+                               step inward (W2), 3 to 6 ns after the step back (W3)
+  push-b-<ln>-<band>-<vt>.txt  settled at the stepped supply (W1)
+The steps are read from v(vdd) itself. Fast reads (the varactor gates and the bias filter
+holding their charge) carry supply ripple from the bias corners up to about 50 MHz; the DC
+read compares two settled runs at the same time after their start, in which the drift after
+the start (the bias filter and the tail's temperature settle over microseconds) cancels. The
+fast figure takes the step and the step back together, equally spaced, so that a drift
+common to both cancels; each direction is printed apart as well. kpush_mhz_v is the worse
+magnitude of fast and DC per mode and band. Held to ground (datasheet only):
+meas/post_pushing_gnd.py.
 """
 import os
 import sys
@@ -26,42 +26,36 @@ MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 VTS = ("0.2", "0.6")
 COLS = ["v(xh.xdut.outp)", "v(xh.xdut.outn)", "v(vdd)"]
-BEFORE = (11.5e-9, 17.5e-9)    # settled, before the step at 18 ns
-AFTER = (21e-9, 27e-9)         # after the 1 ns edge
+WINDOWS = ((11.1e-9, 14.1e-9), (17.5e-9, 20.5e-9), (24e-9, 27e-9))
 MIN_STEP = 0.02                # V; the deck steps 30 mV
 
 
-def read(path):
-    """Frequency and mean supply before and after the step of one run."""
+def read(path, windows=WINDOWS):
+    """Frequency and mean supply in each window of one run."""
     d = read_table(path, COLS)
     t, vd = d["time"], d["v(xh.xdut.outp)"] - d["v(xh.xdut.outn)"]
     out = []
-    for t0, t1 in (BEFORE, AFTER):
+    for t0, t1 in windows:
         sel = (t >= t0) & (t <= t1)
         out.append((frequency(t, vd, t0, t1), float(np.mean(d["v(vdd)"][sel]))))
     return out
 
 
-def slope(f_a, v_a, f_b, v_b, what):
-    """(f_b - f_a) / (v_b - v_a) in MHz/V; an error when the supply did not step."""
-    if abs(v_b - v_a) < MIN_STEP:
-        raise MeasError(f"{what}: supply step {v_b - v_a:.4f} V is missing or too small")
-    return (f_b - f_a) / (v_b - v_a) / 1e6
+def slope(df, dv, what):
+    """df / dv in MHz/V; an error when the supply did not step."""
+    if abs(dv) < MIN_STEP:
+        raise MeasError(f"{what}: supply step {dv:.4f} V is missing or too small")
+    return df / dv / 1e6
 
 
 def point(run, ln, band, vt):
     """Fast (drift cancelled, and each way) and DC pushing at one mode, band and Vtune."""
-    (f1, v1), (f2, v2) = read(os.path.join(run, f"push-a-{ln}-{band}-{vt}.txt"))
-    (f3, v3), (f4, v4) = read(os.path.join(run, f"push-b-{ln}-{band}-{vt}.txt"))
-    return {"fast": slope(f4 - f3, v4 - v3, f2 - f1, v2 - v1, "fast, both ways"),
-            "fast_step": slope(f1, v1, f2, v2, "fast"),
-            "fast_back": slope(f3, v3, f4, v4, "fast back"),
-            "dc": slope(f1, v1, f3, v3, "DC")}
-
-
-def grounded(run, ln, band):
-    (f1, v1), (f2, v2) = read(os.path.join(run, f"push-g-{ln}-{band}-0.6.txt"))
-    return slope(f1, v1, f2, v2, "fast, held to ground")
+    (f1, v1), (f2, v2), (f3, v3) = read(os.path.join(run, f"push-a-{ln}-{band}-{vt}.txt"))
+    ((fb, vb),) = read(os.path.join(run, f"push-b-{ln}-{band}-{vt}.txt"), WINDOWS[:1])
+    return {"fast": slope((f2 - f1) - (f3 - f2), (v2 - v1) - (v3 - v2), "fast, both ways"),
+            "fast_step": slope(f2 - f1, v2 - v1, "fast"),
+            "fast_back": slope(f3 - f2, v3 - v2, "fast back"),
+            "dc": slope(fb - f1, vb - v1, "DC")}
 
 
 def main():
@@ -81,10 +75,9 @@ def main():
                 values.collect(got, ("kpush_fast_mhz_v", mode, band), worst["fast"])
                 values.collect(got, ("kpush_dc_mhz_v", mode, band), worst["dc"])
                 values.collect(got, ("kpush_mhz_v", mode, band), max(worst.values()))
-                values.collect(got, ("kpush_gnd_mhz_v", mode, band), abs(grounded(run, ln, band)))
             except MeasError as err:
                 print(f"post_pushing: {mode} band {band}: {err}", file=sys.stderr)
-    keys = values.grid(["kpush_fast_mhz_v", "kpush_dc_mhz_v", "kpush_gnd_mhz_v", "kpush_mhz_v"],
+    keys = values.grid(["kpush_fast_mhz_v", "kpush_dc_mhz_v", "kpush_mhz_v"],
                        list(MODES.values()), BANDS)
     values.require(got, keys, what="post_pushing")
     values.emit_all(got, keys)

@@ -18,7 +18,8 @@ POSTS = {
     "post_tuning": ["tun-1-00-0.2.txt"],
     "post_startup": ["startup.txt"],
     "post_headroom": ["hr-tran-1.txt", "hr-knee-1.txt"],
-    "post_pushing": ["push-a-1-00-0.2.txt", "push-b-1-00-0.2.txt", "push-g-1-00-0.6.txt"],
+    "post_pushing": ["push-a-1-00-0.2.txt", "push-b-1-00-0.2.txt"],
+    "post_pushing_gnd": ["push-g-1-00-0.6.txt"],
     "post_current": ["cur-1.txt", "cur-0.txt"],
     "post_tail_noise": ["tn-res-1.txt", "tn-plain-1.txt", "tn-lf-1.txt"],
     "post_phase_noise": ["pn-tail-lf-1.txt", "pn-tail-hf-1.txt", "pn-gate-0.2-0.txt", "pn-tran-1-00-0.2.txt"],
@@ -133,14 +134,18 @@ def test_missing_test_current_fails():
 
 # ------------------------------------------------------------------ pushing: known answer
 
-def write_push(path, f_before, f_after, v_before, v_after, drift=0.0):
-    """Differential sine whose frequency and supply change at 18.5 ns (phase continuous),
-    its frequency drifting by `drift` Hz/s throughout."""
-    t = np.arange(0.0, 27.2e-9, 5e-12)
-    f = np.where(t < 18.5e-9, f_before, f_after) + drift * t
+def write_push(path, segments, drift=0.0, t_end=39.2e-9):
+    """Differential sine whose frequency and supply follow `segments` [(t_start, f, vdd)]
+    (phase continuous), its frequency drifting by `drift` Hz/s throughout."""
+    t = np.arange(0.0, t_end, 5e-12)
+    f = np.zeros_like(t)
+    vdd = np.zeros_like(t)
+    for t0, fs, vs in segments:
+        f[t >= t0] = fs
+        vdd[t >= t0] = vs
+    f = f + drift * t
     phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(f[:-1] * np.diff(t))))
     vd = 0.6 * np.sin(phase)
-    vdd = np.where(t < 18.5e-9, v_before, v_after)
     with open(path, "w") as fh:
         fh.write(" time v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)\n")
         for a, b, c in zip(t, vd, vdd):
@@ -148,30 +153,38 @@ def write_push(path, f_before, f_after, v_before, v_after, drift=0.0):
 
 
 @pytest.mark.parametrize("fast, dc, drift", [(20.0, 5.0, 0.0), (5.0, 20.0, 0.0),
-                                             (5.0, 2.0, 70e12)])
+                                             (5.0, 2.0, 70e12), (2.0, 5.0, -70e12)])
 def test_pushing_known_worst(fast, dc, drift, tmp_path):
     """Fast pushing `fast` MHz/V and DC pushing `dc` MHz/V (the worse must win in either
-    order) for a 30 mV step down; held to ground 300 MHz/V. A drift of 70 MHz/us common to
-    both runs (0.6 MHz between the windows, 20 MHz/V on one step) must cancel."""
+    order) for a 30 mV step down and back. A drift of 70 MHz/us common to both runs
+    (0.45 MHz between two reads, 15 MHz/V on one step) must cancel."""
     f1, dv = 2.4e9, -0.03
+    step = [(0.0, f1, 1.2), (15.0e-9, f1 + fast * 1e6 * dv, 1.2 + dv), (21.5e-9, f1, 1.2)]
+    settled = [(0.0, f1 + dc * 1e6 * dv, 1.2 + dv)]
     for ln in "10":
         for band in ("00", "01", "10", "11"):
             for vt in ("0.2", "0.6"):
-                write_push(tmp_path / f"push-a-{ln}-{band}-{vt}.txt", f1, f1 + fast * 1e6 * dv,
-                           1.2, 1.2 + dv, drift)
-                f3 = f1 + dc * 1e6 * dv
-                write_push(tmp_path / f"push-b-{ln}-{band}-{vt}.txt", f3, f3 - fast * 1e6 * dv,
-                           1.2 + dv, 1.2, drift)
-            write_push(tmp_path / f"push-g-{ln}-{band}-0.6.txt", f1, f1 + 300e6 * dv, 1.2,
-                       1.2 + dv)
+                write_push(tmp_path / f"push-a-{ln}-{band}-{vt}.txt", step, drift, 27.2e-9)
+                write_push(tmp_path / f"push-b-{ln}-{band}-{vt}.txt", settled, drift, 14.3e-9)
     r = run_post("post_pushing", tmp_path)
     assert r.returncode == 0, r.stderr
     rows = [float(x.split(" = ")[1]) for x in figures(r.stdout)
             if x.startswith("kpush_mhz_v ")]
+    assert len(rows) == 8
+    assert rows == pytest.approx([max(fast, dc)] * 8, abs=1.0)
+
+
+def test_pushing_gnd_known(tmp_path):
+    """Held to ground: 300 MHz/V on a 30 mV step down."""
+    f1, dv = 2.4e9, -0.03
+    for ln in "10":
+        for band in ("00", "01", "10", "11"):
+            write_push(tmp_path / f"push-g-{ln}-{band}-0.6.txt",
+                       [(0.0, f1, 1.2), (15.0e-9, f1 + 300e6 * dv, 1.2 + dv)], t_end=21e-9)
+    r = run_post("post_pushing_gnd", tmp_path)
+    assert r.returncode == 0, r.stderr
     gnd = [float(x.split(" = ")[1]) for x in figures(r.stdout)
            if x.startswith("kpush_gnd_mhz_v ")]
-    assert len(rows) == 8 and len(gnd) == 8
-    assert rows == pytest.approx([max(fast, dc)] * 8, abs=1.0)
     assert gnd == pytest.approx([300.0] * 8, rel=0.01)
 
 
