@@ -14,7 +14,7 @@ save v(xh.xdut.outp) v(xh.xdut.outn) v(xh.vvar) v(xh.xdut.xcore.xvar_t1) v(xh.xd
 + v(xh.xdut.xcore.xvar_gp2) v(xh.xdut.xcore.xvar_gn2)
 let runs = 0
 
-* GATES RELEASED AT 10 NS, READ 12-20 NS
+* GATES RELEASED AT 10 NS, READ 11.1-15.1 NS
 foreach lnv 1 0
   foreach b1v 0 1
     foreach b0v 0 1
@@ -24,7 +24,7 @@ foreach lnv 1 0
         alterparam b0=$b0v
         alterparam vt=$vtv
         reset
-        tran 2p 20n 11n 8p
+        tran 2p 15.2n 11n 8p
         let runs = runs + 1
         wrdata tun-{$lnv}-{$b1v}{$b0v}-{$vtv}.txt v(xh.xdut.outp) v(xh.xdut.outn) v(xh.vvar)
 + v(xh.xdut.xcore.xvar_t1) v(xh.xdut.xcore.xvar_t2) v(xh.xdut.xcore.xvar_gp0) v(xh.xdut.xcore.xvar_gn0)
