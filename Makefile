@@ -7,18 +7,25 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CROSSINGS := ss_hot_lowv,ff_cold_highv,tt_cold,tt_cold_wcs,tt_cold_bcs,tt_hot,tt_hot_wcs,tt_hot_bcs
 CROSS_BENCHES := osc startup headroom tail_noise bias_loop
 
-.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings
+.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings model
 
 # PYTHON PACKAGES OF THE POST SCRIPTS
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ONE BENCH AT ONE CORNER
-osc: deps gds
+osc: deps gds model
 	signoff sim signoff/vco.toml osc --corner tt
 
-sim: deps gds
+sim: deps gds model
 	signoff sim signoff/vco.toml $(BENCH) --corner $(CORNER)
+
+# VERILOG-A MODEL
+model: build/model/vco.osdi
+
+build/model/vco.osdi: model/vco.va
+	@mkdir -p build/model
+	openvaf model/vco.va -o $@
 
 # LAYOUT
 # KLayout's PCells race on a shared temporary file: each build gets its own TMPDIR.
@@ -42,13 +49,13 @@ layout-plots: gds
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest check-rb-bulk signoff
 
 # RANGE CROSSINGS, OUTSIDE CI
-crossings: deps gds
+crossings: deps gds model
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for b in $(CROSS_BENCHES); do signoff sim -j 2 signoff/crossings/vco.toml $$b \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; \
@@ -64,7 +71,7 @@ PN_CI := build/signoff/vco.sim.phase_noise/spec/phase_noise/$(CORNER)
 PN_DIR := work/pn-sweep-$(CORNER)
 
 .PHONY: pn-sweep
-pn-sweep:
+pn-sweep: model
 	-signoff sim signoff/vco.toml phase_noise --corner $(CORNER)
 	rm -rf $(PN_DIR) && mkdir -p $(PN_DIR) doc/records
 	cp $(PN_CI)/run.sp $(PN_CI)/cells.spice $(PN_CI)/../../../spice/.spiceinit $(PN_DIR)/

@@ -1,0 +1,107 @@
+model_tran: tuning staircase and fast supply step, each mode and band, the whole VCO on transistors
+* Run by the command bench model (meas/model_bench.py), which fills in the two includes.
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+.include SIGNOFF_STDCELL
+.include top/vco.spice
+.include benches/cml_div2.spice
+.include benches/harness.spice
+
+* RUN PARAMETERS
+* lnp: 1 low noise, 0 low power. VTUNE and VVAR stacked on VDD; VTUNE through 50 ohm into
+* the harness's 10 pF (0.5 ns, DR-16).
+.param lnp=1 b1=0 b0=0 vvar=0 vref=1 rvt=50 gsv=2.4m
+* 30 mV inward from the corner's supply, never outside 1.14-1.26 V (DR-7)
+.param pstep={vdd < 1.19 ? 0.03 : -0.03}
+
+* TIMELINE (ns)
+* point  Vtune  gates held  read       use
+* 0      1.1    0-7         8.5-11     fit
+* 1      1.0    11-13       14.5-17    compare
+* 2      0.8    17-19       20.5-23    fit
+* 3      0.6    23-25       26.5-29    compare
+* 4      0.4    29-31       32.5-35    fit
+* 5      0.1    35-37       38.5-41    fit
+* 6      0.2    41-43       44.5-47    compare
+*               (held)      47-50      before the supply step
+* VDD steps 30 mV inward at 50 (1 ns edge); fast read 53-56, the gates holding their charge.
+* The frequency drifts by about 0.3 MHz/ns for a few ns after each release (LN band 11, tt),
+* so the supply step waits 6 ns after the last release.
+
+* SUPPLIES
+VDD vdd 0 PWL(0 {vdd} 50n {vdd} 51n {vdd+pstep})
+VDIG vdig 0 {vdig}
+
+* TUNING SOURCE
+* a Vtune staircase with 0.2 ns edges, stacked on VDD
+VTST vtst 0 PWL(0 1.1 11n 1.1 11.2n 1.0 17n 1.0 17.2n 0.8 23n 0.8 23.2n 0.6 29n 0.6 29.2n 0.4
++ 35n 0.4 35.2n 0.1 41n 0.1 41.2n 0.2)
+BVT vt 0 V=v(vdd) - {vdd} + v(vtst)
+
+* PINS
+VLN lns 0 {lnp*vdig}
+VEB ebs 0 {vdig}
+VET ets 0 {vdig}
+VB1 b1s 0 {b1*vdig}
+VB0 b0s 0 {b0*vdig}
+
+XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
+
+* GATE HOLD
+* As benches/gate_start.spice, with one window per Vtune point: each gate's average,
+* low-passed (0.5 ns), is pulled to its bias level by gsv times its error while swin is 1,
+* then the pull fades out over 1 ns before the read, and the gate holds its charge.
+VSWIN swin 0 PWL(0 1 7n 1 8n 0 11n 0 11.1n 1 13n 1 14n 0 17n 0 17.1n 1 19n 1 20n 0
++ 23n 0 23.1n 1 25n 1 26n 0 29n 0 29.1n 1 31n 1 32n 0 35n 0 35.1n 1 37n 1 38n 0
++ 41n 0 41.1n 1 43n 1 44n 0)
+
+ESP0 asp0 0 xh.xdut.xcore.xvar_gp0 0 1
+RSP0 asp0 msp0 1k
+CSP0 msp0 0 0.5p
+BSP0 0 xh.xdut.xcore.xvar_gp0 I={gsv}*(v(xh.vvar) - v(msp0))*v(swin)
+ESN0 asn0 0 xh.xdut.xcore.xvar_gn0 0 1
+RSN0 asn0 msn0 1k
+CSN0 msn0 0 0.5p
+BSN0 0 xh.xdut.xcore.xvar_gn0 I={gsv}*(v(xh.vvar) - v(msn0))*v(swin)
+
+ESP1 asp1 0 xh.xdut.xcore.xvar_gp1 0 1
+RSP1 asp1 msp1 1k
+CSP1 msp1 0 0.5p
+BSP1 0 xh.xdut.xcore.xvar_gp1 I={gsv}*(v(xh.xdut.xcore.xvar_t1) - v(msp1))*v(swin)
+ESN1 asn1 0 xh.xdut.xcore.xvar_gn1 0 1
+RSN1 asn1 msn1 1k
+CSN1 msn1 0 0.5p
+BSN1 0 xh.xdut.xcore.xvar_gn1 I={gsv}*(v(xh.xdut.xcore.xvar_t1) - v(msn1))*v(swin)
+
+ESP2 asp2 0 xh.xdut.xcore.xvar_gp2 0 1
+RSP2 asp2 msp2 1k
+CSP2 msp2 0 0.5p
+BSP2 0 xh.xdut.xcore.xvar_gp2 I={gsv}*(v(xh.xdut.xcore.xvar_t2) - v(msp2))*v(swin)
+ESN2 asn2 0 xh.xdut.xcore.xvar_gn2 0 1
+RSN2 asn2 msn2 1k
+CSN2 msn2 0 0.5p
+BSN2 0 xh.xdut.xcore.xvar_gn2 I={gsv}*(v(xh.xdut.xcore.xvar_t2) - v(msn2))*v(swin)
+
+.ic v(xh.xdut.outp)={vdd+0.005} v(xh.xdut.outn)={vdd-0.005}
+.options method=trap reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xh.xdut.outp) v(xh.xdut.outn) v(vdd) v(xh.vtune)
+let runs = 0
+foreach lnv LNV
+  foreach b1v B1V
+    foreach b0v B0V
+      alterparam lnp=$lnv
+      alterparam b1=$b1v
+      alterparam b0=$b0v
+      reset
+      tran 2p 56n 8n 8p
+      let runs = runs + 1
+      wrdata tr-{$lnv}-{$b1v}{$b0v}.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd) v(xh.vtune)
+    end
+  end
+end
+echo "transients = $&runs"
+.endcontrol
+.end

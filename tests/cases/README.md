@@ -21,3 +21,7 @@ read_table must refuse with the file's name and the cause:
 | appended.dat | a second table appended below the first |
 | missing_column.dat | onoise_spectrum absent |
 | no_singlescale.dat | a scale column per vector (wr_singlescale not set) |
+
+`model_tr_garbled.dat`: a table in the form of bench model's transistor runs (`tr-*.txt`,
+the columns of benches/model_tran.sp) with a letter O in a cell; tests/test_model.py
+expects its read to fail.
