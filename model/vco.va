@@ -15,35 +15,37 @@ module vco_model(outp, outn, vdd, vss, vtune, en_tail, \ln , b1, b0);
 
     // TUNING CURVES, f = c0 + c1 x + c2 x^2 + c3 x^3, x = Vt - vmid (Hz, Hz/V, ...)
     // Defaults: typical-corner fit (bench model at tt, extracted core).
-    parameter real ln00_c0 = 2.3480e9, ln00_c1 = 2.50e8, ln00_c2 = 0.0, ln00_c3 = 0.0;
-    parameter real ln01_c0 = 2.4050e9, ln01_c1 = 2.60e8, ln01_c2 = 0.0, ln01_c3 = 0.0;
-    parameter real ln10_c0 = 2.4650e9, ln10_c1 = 2.80e8, ln10_c2 = 0.0, ln10_c3 = 0.0;
-    parameter real ln11_c0 = 2.5300e9, ln11_c1 = 3.00e8, ln11_c2 = 0.0, ln11_c3 = 0.0;
-    parameter real lp00_c0 = 2.3480e9, lp00_c1 = 2.50e8, lp00_c2 = 0.0, lp00_c3 = 0.0;
-    parameter real lp01_c0 = 2.4050e9, lp01_c1 = 2.60e8, lp01_c2 = 0.0, lp01_c3 = 0.0;
-    parameter real lp10_c0 = 2.4650e9, lp10_c1 = 2.80e8, lp10_c2 = 0.0, lp10_c3 = 0.0;
-    parameter real lp11_c0 = 2.5300e9, lp11_c1 = 3.00e8, lp11_c2 = 0.0, lp11_c3 = 0.0;
+    parameter real ln00_c0 = 2.26361e+09, ln00_c1 = -2.26707e+08, ln00_c2 = -5.95256e+07, ln00_c3 = 2.37279e+08;
+    parameter real ln01_c0 = 2.36343e+09, ln01_c1 = -2.489e+08, ln01_c2 = -6.27431e+07, ln01_c3 = 2.65903e+08;
+    parameter real ln10_c0 = 2.47924e+09, ln10_c1 = -2.74853e+08, ln10_c2 = -6.66654e+07, ln10_c3 = 2.99715e+08;
+    parameter real ln11_c0 = 2.60325e+09, ln11_c1 = -3.03925e+08, ln11_c2 = -7.14231e+07, ln11_c3 = 3.38842e+08;
+    parameter real lp00_c0 = 2.26773e+09, lp00_c1 = -2.40722e+08, lp00_c2 = -6.99975e+07, lp00_c3 = 2.02599e+08;
+    parameter real lp01_c0 = 2.37814e+09, lp01_c1 = -2.78568e+08, lp01_c2 = -7.75533e+07, lp01_c3 = 2.49017e+08;
+    parameter real lp10_c0 = 2.5115e+09, lp10_c1 = -3.26477e+08, lp10_c2 = -8.67676e+07, lp10_c3 = 3.12075e+08;
+    parameter real lp11_c0 = 2.65708e+09, lp11_c1 = -3.73106e+08, lp11_c2 = -9.7969e+07, lp11_c3 = 3.75191e+08;
 
     // SUPPLY PUSHING, Hz/V at constant Vt
-    // fast: gates holding their charge (a step read within ns); dc: gates settled
-    parameter real ln00_kf = 20e6, ln01_kf = 20e6, ln10_kf = 20e6, ln11_kf = 27e6;
-    parameter real lp00_kf = 15e6, lp01_kf = 15e6, lp10_kf = 15e6, lp11_kf = 20e6;
+    // fast: gates holding their charge, 30 mV step at Vtune 0.2 V (bench model, tt);
+    // dc: gates settled, the worst DC figure of bench pushing at tt
+    parameter real ln00_kf = 1.13e+07, ln01_kf = 1.62e+07, ln10_kf = 2.1e+07, ln11_kf = 2.58e+07;
+    parameter real lp00_kf = 1.59e+06, lp01_kf = 4.13e+06, lp10_kf = 9.13e+06, lp11_kf = 1.82e+07;
     parameter real k_dc    = 10e6;
     // gates' R_b C_g: 4 Mohm and about 3 pF
     parameter real tau_g   = 12e-6;
 
     // CURRENT PUSHING
-    // K_I (Hz/A) times the tail current's offset from nominal (A); bench phase_noise, tt
-    parameter real k_i     = -55e9;
+    // K_I (Hz/A) times the tail current's offset from nominal (A). Largest magnitude of
+    // bench phase_noise at tt; its sign changes with Vtune, so di_tail defaults to 0.
+    parameter real k_i     = 55e9;
     parameter real di_tail = 0;
 
     // AMPLITUDE
-    // differential peak at the tank per mode (V), start-up and decay time constants
-    parameter real a_ln    = 0.9;
-    parameter real a_lp    = 0.6;
+    // differential peak at the tank per mode (V; bench model at tt, median over Vtune);
+    // tau_on from bench startup's t90 of 6.9 ns (ss_cold, LP) over ln 10
+    parameter real a_ln    = 0.814;
+    parameter real a_lp    = 0.435;
     parameter real tau_on  = 3e-9;
     parameter real tau_off = 3e-9;
-
 
     // scale of the internal nodes' equations (A per unit)
     parameter real cs      = 1e-12;
