@@ -322,3 +322,24 @@ variants. Figures that the rows judge come from the benches named.
     from it. Fix: benches/gate_start.spice and the tuning deck use the extracted names (0.34 mV
     at ff_hot_lowv); a --schematic run of those benches would drive an unconnected node, which
     the gate_offset row then shows as a large offset.
+
+## Verilog-A model
+
+52. **The varactor resistors off their VDD n-well do not move the fast pushing.** We planted
+    the slip of design review DR-13 as the model's circuit fault: layout/core.py without the
+    VDD n-well under each side's R_i and R_b, so the extraction puts the bulk of 12 varactor
+    rppd on VSS (layout/check_rb_bulk.py sees all 12). Bench spur's transistor run, LN band 11
+    at tt, read a fast pushing of 22.9 MHz/V at Vtune 0.2 V (22.0 clean) and 16.9 MHz/V at
+    0.6 V (23.5 clean), far from the 60 MHz/V row. Cause: the body capacitance hangs behind the
+    4 Mohm R_b (design note 41's 100 kohm piece keeps it off the gate), so it acts from about
+    100 kHz to a few MHz, between the model's fast and DC terms, and no row reads it there.
+    Not fixed: the fault is not committed; the next slip to try is Cc drawn with its bottom
+    plate on the gate side, whose plate capacitance to the substrate lands on the gate node
+    directly (signoff/pending, fault-circuit-model).
+53. **The model's phase node slowed trapezoidal runs fivefold.** A 1 us constant-frequency
+    run of the model with tmax 5 ps took 100 s of CPU time and 1.27 million points; the same
+    run with a pulsed supply took 5 s. Cause: from a `uic` start the trapezoidal rule rings in
+    the phase node's derivative until a breakpoint resets it, and the step control follows the
+    ringing. Fix: the model's decks run with method=gear (0.3 s, 40,000 points); the phase
+    error stays at 2e-5 cycle. A first supply low-pass that switched its time constant after
+    a precharge was dropped for the same reason; it now starts as the offset from vnom.
