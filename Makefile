@@ -54,6 +54,14 @@ signoff: gds model
 
 test: pytest check-rb-bulk signoff
 
+# SPUR AGAINST RIPPLE FREQUENCY, OUTSIDE CI
+# The model's typical-corner defaults alone (no transistor run), recorded for the datasheet.
+.PHONY: spur-sweep
+spur-sweep: deps model
+	@mkdir -p doc/records
+	$(PYTHON) -m meas.spur_sweep build/spur-sweep > doc/records/spur-sweep-tt.md; \
+	  status=$$?; cat doc/records/spur-sweep-tt.md; exit $$status
+
 # RANGE CROSSINGS, OUTSIDE CI
 crossings: deps gds model
 	@rm -rf build/crossings; mkdir -p build/crossings

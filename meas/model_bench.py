@@ -179,7 +179,7 @@ def model_tuning_deck(card, vdd, combos, vts):
         l, b1, b0 = pins(ln, band)
         s += f"N{ln}{band} p{ln}{band} n{ln}{band} vdd 0 vtune hi {l} {b1} {b0} vm\n"
         vecs.append(f"v(p{ln}{band},n{ln}{band})")
-    s += (".control\npre_osdi " + OSDI + "\nset wr_singlescale\nset wr_vecnames\n"
+    s += (".control\nset num_threads=1\npre_osdi " + OSDI + "\nset wr_singlescale\nset wr_vecnames\n"
           f"tran 5p {len(vts) * M_STEP:.4g} 0 5p uic\n"
           f"wrdata model-tuning.txt v(vtune) {' '.join(vecs)}\n"
           "echo \"transients = 1\"\n.endc\n.end\n")
@@ -190,20 +190,21 @@ def model_phase_deck(card, vdd, vt):
     s = model_head("model phase: constant frequency, LN band 00", card)
     s += (f"VDD vdd 0 {vdd}\nVT vtune 0 {vt}\n"
           "N1 p n vdd 0 vtune hi hi lo lo vm\n"
-          ".control\npre_osdi " + OSDI + "\nset wr_singlescale\nset wr_vecnames\n"
+          ".control\nset num_threads=1\npre_osdi " + OSDI + "\nset wr_singlescale\nset wr_vecnames\n"
           f"tran 5p {PHASE_STOP:.4g} 0 5p uic\nwrdata model-phase.txt v(p,n)\n"
           "echo \"transients = 1\"\n.endc\n.end\n")
     return s
 
 
-def model_spur_deck(card, vdd, vt):
-    """LN band 11 with a 20 mVpp, 50 MHz ripple of 0.3 ns edges through 1 ohm and 10 pF."""
-    s = model_head("model spur: 20 mVpp 50 MHz edged ripple on VDD, LN band 11", card)
-    s += (f"VS vs 0 PULSE({vdd - 0.01} {vdd + 0.01} 0 0.3n 0.3n 9.7n 20n)\n"
+def model_spur_deck(card, vdd, vt, fr=50e6):
+    """LN band 11 with a 20 mVpp ripple of 0.3 ns edges (fr, 50 MHz) through 1 ohm and 10 pF."""
+    s = model_head(f"model spur: 20 mVpp {fr / 1e6:g} MHz edged ripple on VDD, LN band 11", card)
+    s += (f"VS vs 0 PULSE({vdd - 0.01} {vdd + 0.01} 0 0.3n 0.3n {0.5 / fr - 0.3e-9:.6g} "
+          f"{1 / fr:.6g})\n"
           "RS vs vdd 1\nCS vdd 0 10p\n"
           f"BVT vtune 0 V=v(vdd) - {vdd} + {vt}\n"
           "N1 p n vdd 0 vtune hi hi hi hi vm\n"
-          ".control\npre_osdi " + OSDI + "\nset wr_singlescale\nset wr_vecnames\n"
+          ".control\nset num_threads=1\npre_osdi " + OSDI + "\nset wr_singlescale\nset wr_vecnames\n"
           "tran 5p 1.1u 0 5p uic\nwrdata model-spur.txt v(p,n) v(vdd)\n"
           "echo \"transients = 1\"\n.endc\n.end\n")
     return s

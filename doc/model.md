@@ -81,6 +81,13 @@ extracted, bias and buf schematic; model figures are the compiled model in ngspi
 | spur, tt | kpush_fast_ln11_mhz_v | 25.8 MHz/V | |
 MODEL_FF_HOT
 
+`make spur-sweep` (outside CI) runs the model alone with its typical-corner defaults and
+records the spur against the ripple's frequency in `doc/records/spur-sweep-tt.md`: -35.7 dBc
+at 10 MHz, -49.7 at 50 MHz, -61.7 at 200 MHz, falling 20 dB a decade because the model's
+fast pushing is flat from the gates' corner (13 kHz) upwards. The transistors' pushing
+between 10 kHz and a few MHz is not measured (design note 52), so the low end of that record
+is the model's assumption.
+
 Cost, ngspice CPU time of the transistor runs (the model runs take about 2 s): bench model
 355 s at tt (two decks side by side, 191 s wall); bench spur 55 s at tt.
 
