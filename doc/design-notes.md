@@ -333,9 +333,10 @@ variants. Figures that the rows judge come from the benches named.
     0.6 V (23.5 clean), far from the 60 MHz/V row. Cause: the body capacitance hangs behind the
     4 Mohm R_b (design note 41's 100 kohm piece keeps it off the gate), so it acts from about
     100 kHz to a few MHz, between the model's fast and DC terms, and no row reads it there.
-    Not fixed: the fault is not committed; the next slip to try is Cc drawn with its bottom
-    plate on the gate side, whose plate capacitance to the substrate lands on the gate node
-    directly (signoff/pending, fault-circuit-model).
+    Not fixed: the fault is not committed. Cc drawn with its plates swapped would move little
+    (a Metal5 plate holds a few fF to the substrate against 3 pF at the gate); the next slip to
+    try is the varactor PMOS n-wells tied to VDD in place of VTUNE, whose body effect puts a
+    share of each supply step on V_GW at once (signoff/pending, fault-circuit-model).
 53. **The model's phase node slowed trapezoidal runs fivefold.** A 1 us constant-frequency
     run of the model with tmax 5 ps took 100 s of CPU time and 1.27 million points; the same
     run with a pulsed supply took 5 s. Cause: from a `uic` start the trapezoidal rule rings in

@@ -79,7 +79,11 @@ extracted, bias and buf schematic; model figures are the compiled model in ngspi
 | model, tt | amplitude, differential peak | LN 0.814 V, LP 0.435 V | |
 | spur, tt | spur_dbc (50 MHz offset) | -49.7 dBc | <= -50, stretch: missed |
 | spur, tt | kpush_fast_ln11_mhz_v | 25.8 MHz/V | |
-MODEL_FF_HOT
+| model, ff_hot | f_error_pct, worst of 24 | 0.193% | <= 1.5% |
+| model, ff_hot | phase_error_cycles | 2.3e-5 | <= 1e-3 |
+| model, ff_hot | kpush_fast_mhz_v, worst (LN band 11) | 25.4 MHz/V | <= 60 |
+| model, ff_hot | amplitude, differential peak | LN 0.811 V, LP 0.440 V | |
+MODEL_MORE
 
 `make spur-sweep` (outside CI) runs the model alone with its typical-corner defaults and
 records the spur against the ripple's frequency in `doc/records/spur-sweep-tt.md`: -35.7 dBc
@@ -89,9 +93,12 @@ between 10 kHz and a few MHz is not measured (design note 52), so the low end of
 is the model's assumption.
 
 Cost, ngspice CPU time of the transistor runs (the model runs take about 2 s): bench model
-355 s at tt (two decks side by side, 191 s wall); bench spur 55 s at tt.
+355 s at tt and 395 s at ff_hot (two decks side by side, 191 and 215 s wall); bench spur 55 s
+at tt. Each transient is 56 ns; the extracted core costs about 0.8 to 1.1 CPU-seconds a
+nanosecond, so the 56 points of bench model (7 Vtune points, 4 bands, 2 modes) set its cost.
 
-The fast pushing agrees with bench pushing at tt (27.4 MHz/V worst, LN band 11, read 3 to
-9 ns after the step with the drift of both step directions cancelled). A spur of -49.7 dBc
+The fast pushing is 6 to 14% below bench pushing's (27.4 MHz/V at tt, 29.4 at ff_hot, LN
+band 11), which reads 3 to 9 ns after the step and cancels the drift of both step directions;
+ours is one step inward, read 2 to 5 ns after it, with the drift left in. A spur of -49.7 dBc
 from 25.8 MHz/V matches small-index FM: the ripple's 12.7 mV fundamental gives a deviation of
 327 kHz, beta = 6.5e-3, and each sideband beta / 2 = -49.7 dBc.
