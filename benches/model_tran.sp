@@ -1,5 +1,6 @@
 model_tran: tuning staircase and fast supply step, each mode and band, the whole VCO on transistors
-* Run by the command bench model (meas/model_bench.py), which fills in the two includes.
+* Run by the command benches model and spur (meas/model_bench.py), which fill in the three
+* includes and the loops.
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 .include SIGNOFF_STDCELL

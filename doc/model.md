@@ -52,7 +52,7 @@ so a bench with no fit of its own can use the model as is.
 the CML divider, pins through kit buffers), one transient per band and mode. VTUNE steps
 through the harness's 10 pF from 50 ohm (0.5 ns) along a staircase 1.1, 1.0, 0.8, 0.6, 0.4,
 0.1, 0.2 V; before each read the gates are pulled to their bias levels as in the gate-start
-fixture, and the pull fades out 0.5 ns before a 2.5 ns read. The run ends with VDD stepped
+fixture, and the pull fades out over 1 ns, 0.5 ns before a 2.5 ns read. The run ends with VDD stepped
 30 mV inward. `meas/model_bench.py` drives both command benches:
 
 - `model`: fits the model, runs it at every staircase point of every band and mode
