@@ -89,6 +89,10 @@ extracted, bias and buf schematic; model figures are the compiled model in ngspi
 | model, ss_cold_highv | phase_error_cycles | 2.3e-5 | <= 1e-3 |
 | model, ss_cold_highv | kpush_fast_mhz_v, worst (LN band 11) | 24.3 MHz/V | <= 60 |
 | model, ss_cold_highv | amplitude, differential peak | LN 0.886 V, LP 0.486 V | |
+| model, ss_cold | f_error_pct, worst of 24 | 0.243% | <= 1.5% |
+| model, ss_cold | phase_error_cycles | 2.4e-5 | <= 1e-3 |
+| model, ss_cold | kpush_fast_mhz_v, worst (LN band 11) | 21.2 MHz/V | <= 60 |
+| model, ss_cold | amplitude, differential peak | LN 0.802 V, LP 0.419 V | |
 MODEL_MORE
 
 `make spur-sweep` (outside CI) runs the model alone with its typical-corner defaults and
@@ -99,7 +103,7 @@ between 10 kHz and a few MHz is not measured (design note 52), so the low end of
 is the model's assumption.
 
 Cost, ngspice CPU time of the transistor runs (the model runs take about 2 s): bench model
-355 s at tt, 395 s at ff_hot and 377 s at ss_cold_highv (two decks side by side, 191 to 215 s wall); bench spur 55 s
+355 s at tt, 395 s at ff_hot, 377 s at ss_cold_highv and 391 s at ss_cold (two decks side by side, 191 to 215 s wall); bench spur 55 s
 at tt and 52 s at ff_hot. Each transient is 56 ns; the extracted core costs about 0.8 to 1.1 CPU-seconds a
 nanosecond, so the 56 points of bench model (7 Vtune points, 4 bands, 2 modes) set its cost.
 
