@@ -87,11 +87,11 @@ extracted, bias and buf schematic; model figures are the compiled model in ngspi
 | spur, ff_hot | kpush_fast_ln11_mhz_v | 25.4 MHz/V | |
 | model, ss_cold_highv | f_error_pct, worst of 24 | 0.252% | <= 1.5% |
 | model, ss_cold_highv | phase_error_cycles | 2.3e-5 | <= 1e-3 |
-| model, ss_cold_highv | kpush_fast_mhz_v, worst (LN band 11) | 24.3 MHz/V | <= 60 |
+| model, ss_cold_highv | kpush_fast_mhz_v, worst | 24.3 MHz/V | <= 60 |
 | model, ss_cold_highv | amplitude, differential peak | LN 0.886 V, LP 0.486 V | |
 | model, ss_cold | f_error_pct, worst of 24 | 0.243% | <= 1.5% |
 | model, ss_cold | phase_error_cycles | 2.4e-5 | <= 1e-3 |
-| model, ss_cold | kpush_fast_mhz_v, worst (LN band 11) | 21.2 MHz/V | <= 60 |
+| model, ss_cold | kpush_fast_mhz_v, worst | 21.2 MHz/V | <= 60 |
 | model, ss_cold | amplitude, differential peak | LN 0.802 V, LP 0.419 V | |
 MODEL_MORE
 
