@@ -93,7 +93,11 @@ extracted, bias and buf schematic; model figures are the compiled model in ngspi
 | model, ss_cold | phase_error_cycles | 2.4e-5 | <= 1e-3 |
 | model, ss_cold | kpush_fast_mhz_v, worst | 21.2 MHz/V | <= 60 |
 | model, ss_cold | amplitude, differential peak | LN 0.802 V, LP 0.419 V | |
-MODEL_MORE
+| model, ff_hot_lowv | f_error_pct, worst of 24 | 0.155% | <= 1.5% |
+| model, ff_hot_lowv | phase_error_cycles | 1.7e-5 | <= 1e-3 |
+| model, ff_hot_lowv | kpush_fast_mhz_v, worst | 23.6 MHz/V | <= 60 |
+| model, ff_hot_lowv | amplitude, differential peak | LN 0.731 V, LP 0.381 V | |
+SPUR_MORE
 
 `make spur-sweep` (outside CI) runs the model alone with its typical-corner defaults and
 records the spur against the ripple's frequency in `doc/records/spur-sweep-tt.md`: -35.7 dBc
@@ -103,7 +107,7 @@ between 10 kHz and a few MHz is not measured (design note 52), so the low end of
 is the model's assumption.
 
 Cost, ngspice CPU time of the transistor runs (the model runs take about 2 s): bench model
-355 s at tt, 395 s at ff_hot, 377 s at ss_cold_highv and 391 s at ss_cold (two decks side by side, 191 to 215 s wall); bench spur 55 s
+334 to 395 s a corner over the five corners (355 s at tt; two decks side by side, 176 to 215 s wall); bench spur 55 s
 at tt and 52 s at ff_hot. Each transient is 56 ns; the extracted core costs about 0.8 to 1.1 CPU-seconds a
 nanosecond, so the 56 points of bench model (7 Vtune points, 4 bands, 2 modes) set its cost.
 
