@@ -87,17 +87,19 @@ extracted, bias and buf schematic; model figures are the compiled model in ngspi
 | spur, ff_hot | kpush_fast_ln11_mhz_v | 25.4 MHz/V | |
 | model, ss_cold_highv | f_error_pct, worst of 24 | 0.252% | <= 1.5% |
 | model, ss_cold_highv | phase_error_cycles | 2.3e-5 | <= 1e-3 |
-| model, ss_cold_highv | kpush_fast_mhz_v, worst | 24.3 MHz/V | <= 60 |
+| model, ss_cold_highv | kpush_fast_mhz_v, worst (LN band 11) | 24.3 MHz/V | <= 60 |
 | model, ss_cold_highv | amplitude, differential peak | LN 0.886 V, LP 0.486 V | |
 | model, ss_cold | f_error_pct, worst of 24 | 0.243% | <= 1.5% |
 | model, ss_cold | phase_error_cycles | 2.4e-5 | <= 1e-3 |
-| model, ss_cold | kpush_fast_mhz_v, worst | 21.2 MHz/V | <= 60 |
+| model, ss_cold | kpush_fast_mhz_v, worst (LN band 11) | 21.2 MHz/V | <= 60 |
 | model, ss_cold | amplitude, differential peak | LN 0.802 V, LP 0.419 V | |
 | model, ff_hot_lowv | f_error_pct, worst of 24 | 0.155% | <= 1.5% |
 | model, ff_hot_lowv | phase_error_cycles | 1.7e-5 | <= 1e-3 |
-| model, ff_hot_lowv | kpush_fast_mhz_v, worst | 23.6 MHz/V | <= 60 |
+| model, ff_hot_lowv | kpush_fast_mhz_v, worst (LN band 11) | 23.6 MHz/V | <= 60 |
 | model, ff_hot_lowv | amplitude, differential peak | LN 0.731 V, LP 0.381 V | |
-SPUR_MORE
+| spur, ss_cold | spur_dbc / kpush_fast_ln11_mhz_v | -51.4 dBc / 21.2 MHz/V | met |
+| spur, ss_cold_highv | spur_dbc / kpush_fast_ln11_mhz_v | -50.2 dBc / 24.3 MHz/V | met |
+| spur, ff_hot_lowv | spur_dbc / kpush_fast_ln11_mhz_v | -50.4 dBc / 23.6 MHz/V | met |
 
 `make spur-sweep` (outside CI) runs the model alone with its typical-corner defaults and
 records the spur against the ripple's frequency in `doc/records/spur-sweep-tt.md`: -35.7 dBc
@@ -107,8 +109,8 @@ between 10 kHz and a few MHz is not measured (design note 52), so the low end of
 is the model's assumption.
 
 Cost, ngspice CPU time of the transistor runs (the model runs take about 2 s): bench model
-334 to 395 s a corner over the five corners (355 s at tt; two decks side by side, 176 to 215 s wall); bench spur 55 s
-at tt and 52 s at ff_hot. Each transient is 56 ns; the extracted core costs about 0.8 to 1.1 CPU-seconds a
+334 to 395 s a corner over the five corners (355 s at tt; two decks side by side, 176 to 215 s wall); bench spur 48 to
+55 s a corner. Each transient is 56 ns; the extracted core costs about 0.8 to 1.1 CPU-seconds a
 nanosecond, so the 56 points of bench model (7 Vtune points, 4 bands, 2 modes) set its cost.
 
 The fast pushing is 6 to 14% below bench pushing's (27.4 MHz/V at tt, 29.4 at ff_hot, LN
