@@ -335,8 +335,7 @@ variants. Figures that the rows judge come from the benches named.
     100 kHz to a few MHz, between the model's fast and DC terms, and no row reads it there.
     Not fixed: the fault is not committed. Cc drawn with its plates swapped would move little
     (a Metal5 plate holds a few fF to the substrate against 3 pF at the gate); the next slip to
-    try is the varactor PMOS n-wells tied to VDD in place of VTUNE, whose body effect puts a
-    share of each supply step on V_GW at once (signoff/pending, fault-circuit-model).
+    try was the varactor PMOS n-wells tied to VDD in place of VTUNE (note 54 took another).
 53. **The model's phase node slowed trapezoidal runs fivefold.** A 1 us constant-frequency
     run of the model with tmax 5 ps took 100 s of CPU time and 1.27 million points; the same
     run with a pulsed supply took 5 s. Cause: from a `uic` start the trapezoidal rule rings in
@@ -344,3 +343,12 @@ variants. Figures that the rows judge come from the benches named.
     ringing. Fix: the model's decks run with method=gear (0.3 s, 40,000 points); the phase
     error stays at 2e-5 cycle. A first supply low-pass that switched its time constant after
     a precharge was dropped for the same reason; it now starts as the offset from vnom.
+54. **The model's circuit fault: the bank's bits on each other's pins.** With note 52's slip
+    out, the circuit fault that moves a model figure is tests/faults/bank_bits_swapped.patch:
+    layout/core.py draws bit 1's capacitor and switch on B0 and bit 0's on B1, a slip of the
+    bit list that LVS would see in `core` but that the macro's benches simulate as drawn. The
+    model's tuning curves of bands 01 and 10 trade places. Bench tuning at tt with the patch
+    (core extracted): band_order 2 (0 clean), overlap down to -57.7 MHz; the fault is caught
+    by row band_order. The same slip fits the model without error, so the model's agreement
+    row cannot catch it; the tuning bench is also the cheaper rerun (16 short transients a
+    corner against bench model's 56 points).
