@@ -7,7 +7,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CROSSINGS := ss_hot_lowv,ff_cold_highv,tt_cold,tt_cold_wcs,tt_cold_bcs,tt_hot,tt_hot_wcs,tt_hot_bcs
 CROSS_BENCHES := osc startup headroom tail_noise bias_loop
 
-.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings
+.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings rtl
 
 # PYTHON PACKAGES OF THE POST SCRIPTS
 deps:
@@ -38,11 +38,21 @@ check-rb-bulk: gds
 layout-plots: gds
 	$(PYTHON) layout/plot_layout.py
 
+# CONTROL LOGIC
+# vco_ctrl with its d_cosim wrapper, loaded by ngspice through ivlng.
+RTL_SRC := rtl/vco_ctrl.sv rtl/vco_ctrl_cosim.sv
+
+rtl: build/rtl/vco_ctrl.vvp
+
+build/rtl/vco_ctrl.vvp: $(RTL_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s vco_ctrl_cosim -o $@ $(RTL_SRC)
+
 # CI
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds rtl
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest check-rb-bulk signoff
