@@ -1,4 +1,5 @@
 // Enable, mode and band sequencer of the VCO, clocked from the 40 MHz reference.
+`timescale 1ns / 1ps
 `default_nettype none
 
 module vco_ctrl #(
