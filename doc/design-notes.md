@@ -322,3 +322,15 @@ variants. Figures that the rows judge come from the benches named.
     from it. Fix: benches/gate_start.spice and the tuning deck use the extracted names (0.34 mV
     at ff_hot_lowv); a --schematic run of those benches would drive an unconnected node, which
     the gate_offset row then shows as a large offset.
+
+## Control logic
+
+52. **d_cosim counted the buffered clock twice on some edges.** Bench ctrl_sim, vco_ctrl through
+    d_cosim (Icarus), the clock through sg13g2_buf_2: en_tail rose 913 cycles after en_bias,
+    not 960. Cause: the adc_bridge's band between in_low and in_high (0.4 and 0.6 vdig) gives X
+    where an analog sample falls inside the buffer's 40 ps edge, and Icarus takes 0-x-1 as two
+    posedges. Fix: one threshold, in_low = in_high = vdig/2: 960 cycles to the picosecond.
+53. **Kit buffers on the five logic pins made ctrl_sim 150 times longer.** With sg13g2_buf_2
+    between the dac_bridges and the model's pins, the step stayed near 45 ps all along (2 us
+    of the sequence took 150 s). Fix: the bridges drive the model's pins at vdig levels with
+    0.1 ns edges; the clock keeps its kit buffer.
