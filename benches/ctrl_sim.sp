@@ -72,6 +72,10 @@ rw3 w3 0 1k
 rw4 w4 0 1k
 rw5 w5 0 1k
 
+* Gear: from the uic start the trapezoidal rule rings in the model's phase derivative and
+* the step control follows the ringing (runs varied from 70 s to past 300 s).
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
