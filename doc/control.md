@@ -67,12 +67,19 @@ empties build/flow first and fails on a missing report or one older than the run
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| ctrl_sim checks / failures | 39 / 0 | failures 0 | ctrl_sim, tt, model defaults |
-| unknown_outputs | 0 | 0 | ctrl_sim, Icarus |
+| ctrl_sim checks / failures | 39 / 0 | failures 0 | ctrl_sim, tt, model defaults (model/vco.va of the model branch) |
+| unknown_outputs | 0 | 0 | ctrl_sim, Icarus (25 samples, 5 outputs each) |
 | setup slack, worst of slow and fast | 18.80 ns (output `ln`, slow) | >= 0 | ctrl_flow, routed |
 | hold slack, worst of slow and fast | 0.08 ns (reset removal, fast) | >= 0 | ctrl_flow, routed |
 | routed DRC + antenna violations | 0 | 0 | ctrl_flow |
 | cell area | 2,468 um2 (61% flops) in an 80 x 80 um core | | ctrl_flow, synthesis |
+
+Cost: ctrl_sim 35 s wall and about 35 CPU-seconds (Icarus under a second; ngspice 51.5 us
+with Gear integration, 208,000 points); ctrl_flow 66 s wall through `signoff sim` (one earlier
+direct run of flow/run.sh: 2 min 11 s wall, 5.2 CPU-minutes, the flow's tools using several
+threads). The planted fault ctrl_early_tail (en_tail after half the count) gives 4 failures
+in ctrl_sim (the two count checks, and the LP read, whose window then falls outside the
+fine steps).
 
 The flow's own `make lvs` fails as installed and is not run. The logic's timing is judged
 by OpenSTA at the Liberty corners; ctrl_sim checks behaviour only, with ideal d_cosim delays
