@@ -7,7 +7,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CROSSINGS := ss_hot_lowv,ff_cold_highv,tt_cold,tt_cold_wcs,tt_cold_bcs,tt_hot,tt_hot_wcs,tt_hot_bcs
 CROSS_BENCHES := osc startup headroom tail_noise bias_loop
 
-.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings
+.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings cosim
 
 # PYTHON PACKAGES OF THE POST SCRIPTS
 deps:
@@ -38,11 +38,20 @@ check-rb-bulk: gds
 layout-plots: gds
 	$(PYTHON) layout/plot_layout.py
 
+# D_COSIM BLOCK OF BENCH SYSTEM
+# Icarus image of the control logic with the bench's requests; the bench refuses to start without it.
+cosim: build/rtl/system_cosim.vvp
+
+build/rtl/system_cosim.vvp: benches/system_cosim.sv rtl/vco_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/system_cosim.sv rtl/vco_ctrl.sv
+
 # CI
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+# Without the control logic's source, bench system fails on its missing .vvp and its row stays pending.
+signoff: gds $(if $(wildcard rtl/vco_ctrl.sv),cosim)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest check-rb-bulk signoff

@@ -1,5 +1,6 @@
 tail_noise: resonant tail against a plain npn13G2 tail at equal current (.op and .noise only)
 .include top/coil_emitter.spice
+.include top/core_parasitics.spice
 
 * SOURCES
 vdd vdd 0 {vdd}
@@ -20,8 +21,11 @@ xbln  ln      ln_in  vdg 0 sg13g2_buf_1
 iref1 vdd iref1 dc 100u ac 1
 rref1 vdd iref1 1meg
 xb1 iref1 ln en_bias vb1 vbn1 vdd 0 bias
-xt1 cs1 e1 vb1 en_tail vdd 0 tail
-xle1 e1 0 coil_emitter
+xt1 cst1 e1 vb1 en_tail vdd 0 tail
+* CS and E straps from the drawing's wiring include, as top/vco.spice places them; its tank
+* side idles on VDD
+xw1 vdd vdd vdd vdd cs1 cst1 e1 el1 0 0 core_wires
+xle1 el1 0 coil_emitter
 vcs1 csx1 0 0.6
 vsense1 csx1 cs1 0
 hn1 nout1 0 vsense1 1

@@ -1,0 +1,54 @@
+system: whole VCO on transistors with vco_ctrl through d_cosim, from reset into both modes
+.include top/vco.spice
+.include benches/cml_div2.spice
+.include benches/harness.spice
+
+* RUN PARAMETERS
+* band 01 from the logic, Vtune 0.6 V; VTUNE and VVAR stacked on VDD (harness)
+.param vt=0.6 vvar=0 vref=1 rvt=1k
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VDIG vdig 0 {vdig}
+
+* TUNING SOURCE
+BVT vt 0 V=v(vdd)*{vref} + {vt - vref*vdd}
+
+* REFERENCE CLOCK
+* 40 MHz, 0.2 ns edges, through a kit buffer on vdig
+VCLK clks 0 PULSE(0 {vdig} 10n 0.2n 0.2n 12.3n 25n)
+XBCLK clk clks vdig 0 sg13g2_buf_2
+
+* RESET
+* asserted from the start, released at 60 ns
+VRST rsts 0 PWL(0 0 60n 0 60.2n {vdig})
+XBRST rst_n rsts vdig 0 sg13g2_buf_2
+
+* CONTROL LOGIC
+* system_cosim holds vco_ctrl and the bench's requests (en, then ln once en_tail has run);
+* done rises a few cycles after the second en_tail and ends the run
+.model tologic adc_bridge(in_low={0.3*vdig} in_high={0.7*vdig})
+.model fromlogic dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
+.model ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"]
+ALIN [clk rst_n] [dclk drst] tologic
+ADUT [dclk drst] [deb det dln db1 db0 ddone] ctrl
+ALOUT [deb det dln db1 db0 ddone] [ebs ets lns b1s b0s done] fromlogic
+
+* MACRO
+* pins through the kit's buffers, IREF, loop filter, VVAR and the CML divider load (harness)
+XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
+
+* The tank is off for the two 24 us waits (clamp on) and the clock's edges set the step;
+* the oscillation's own truncation error sets it while the tank runs, and tmax bounds it.
+.options method=trap reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(dp) v(dn) v(qp) v(qn) v(xh.xdut.outp) v(xh.xdut.outn) v(xh.et) v(xh.ln) v(xh.eb) v(done) l.xh.xdut.xle.le#branch
+stop when v(done) > 0.5
+tran 1n 60u 0 @TMAX@
+wrdata system.txt v(dp) v(dn) v(qp) v(qn) v(xh.xdut.outp) v(xh.xdut.outn) v(xh.et) v(xh.ln) v(xh.eb) v(done) l.xh.xdut.xle.le#branch
+echo "transients = 1"
+.endcontrol
+.end
