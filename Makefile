@@ -7,7 +7,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CROSSINGS := ss_hot_lowv,ff_cold_highv,tt_cold,tt_cold_wcs,tt_cold_bcs,tt_hot,tt_hot_wcs,tt_hot_bcs
 CROSS_BENCHES := osc startup headroom tail_noise bias_loop
 
-.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings cosim
+.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings rtl
 
 # PYTHON PACKAGES OF THE POST SCRIPTS
 deps:
@@ -38,20 +38,26 @@ check-rb-bulk: gds
 layout-plots: gds
 	$(PYTHON) layout/plot_layout.py
 
-# D_COSIM BLOCK OF BENCH SYSTEM
-# Icarus image of the control logic with the bench's requests; the bench refuses to start without it.
-cosim: build/rtl/system_cosim.vvp
+# CONTROL LOGIC
+# vco_ctrl with its d_cosim wrapper, loaded by ngspice through ivlng.
+RTL_SRC := rtl/vco_ctrl.sv rtl/vco_ctrl_cosim.sv
 
+rtl: build/rtl/vco_ctrl.vvp build/rtl/system_cosim.vvp
+
+build/rtl/vco_ctrl.vvp: $(RTL_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s vco_ctrl_cosim -o $@ $(RTL_SRC)
+
+# bench system's block: vco_ctrl with the bench's requests, which follow its en_tail
 build/rtl/system_cosim.vvp: benches/system_cosim.sv rtl/vco_ctrl.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ benches/system_cosim.sv rtl/vco_ctrl.sv
+	iverilog -g2012 -Wall -s system_cosim -o $@ benches/system_cosim.sv rtl/vco_ctrl.sv
 
 # CI
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Without the control logic's source, bench system fails on its missing .vvp and its row stays pending.
-signoff: gds $(if $(wildcard rtl/vco_ctrl.sv),cosim)
+signoff: gds rtl
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest check-rb-bulk signoff
