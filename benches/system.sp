@@ -20,8 +20,8 @@ VCLK clks 0 PULSE(0 {vdig} 10n 0.2n 0.2n 12.3n 25n)
 XBCLK clk clks vdig 0 sg13g2_buf_2
 
 * RESET
-* asserted from the start, released at 60 ns
-VRST rsts 0 PWL(0 0 60n 0 60.2n {vdig})
+* asserted at 2 ns (the logic resets on the falling edge), released at 60 ns
+VRST rsts 0 PWL(0 {vdig} 2n {vdig} 2.2n 0 60n 0 60.2n {vdig})
 XBRST rst_n rsts vdig 0 sg13g2_buf_2
 
 * CONTROL LOGIC
