@@ -4,7 +4,8 @@
 
 module system_cosim #(
   parameter int START_CYCLES = 4,   // reset release to en
-  parameter int HOLD_CYCLES = 3,    // each mode's oscillation after en_tail, in cycles
+  parameter int HOLD_CYCLES = 3,    // low power's oscillation after en_tail, in cycles
+  parameter int DONE_CYCLES = 6,    // low noise's oscillation after en_tail, in cycles
   parameter logic [1:0] BAND = 2'b01
 ) (
   input  wire clk,
@@ -18,8 +19,8 @@ module system_cosim #(
 );
 
   // REQUESTS
-  // en in low power, low noise once en_tail has run HOLD_CYCLES, done HOLD_CYCLES after
-  // the logic's second en_tail
+  // en in low power, low noise once en_tail has run HOLD_CYCLES, done DONE_CYCLES after
+  // the logic's second en_tail; the logic's synchronizers add about 3 cycles to the first
   typedef enum logic [2:0] {START, FIRST, HOLD, DROP, SECOND, RUN, DONE} phase_t;
   phase_t     phase;
   logic       en;
@@ -53,7 +54,7 @@ module system_cosim #(
           count <= '0;
           phase <= RUN;
         end
-        RUN: if (count == HOLD_CYCLES - 1) begin
+        RUN: if (count == DONE_CYCLES - 1) begin
           done <= 1'b1;
           phase <= DONE;
         end

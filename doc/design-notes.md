@@ -322,3 +322,23 @@ variants. Figures that the rows judge come from the benches named.
     from it. Fix: benches/gate_start.spice and the tuning deck use the extracted names (0.34 mV
     at ff_hot_lowv); a --schematic run of those benches would drive an unconnected node, which
     the gate_offset row then shows as a large offset.
+
+## Tail noise and the whole circuit with the logic
+
+52. **The suppression row does not see the resonance.** We left the tail's base-emitter MIM out
+    of the drawing (fault `tail_cbe_dropped`) and ran bench tail_noise with the tail extracted:
+    the least tail noise moved from 4.96 / 4.86 GHz (LN / LP, tt) to above the 6.5 GHz end of
+    the sweep, while the least suppression in 4.70-5.06 GHz fell only from 17.1 to 16.3 dB at
+    tt (15.8 to 14.8 dB at ff_hot, before note 53's straps). Most of the suppression at 2f0
+    comes from L_E's reactance (about 150 ohm) against 1/gm, not from the resonance, so the
+    locked 8 dB row holds with or without the MIM. The specification asks that the resonance
+    hold in both modes, so two project rows (`tail_resonance_ln`, `tail_resonance_lp`) hold the
+    frequency of least tail noise within 4.47 to 5.31 GHz, the 2f0 band widened by 5% for the
+    MIM's corner (DR-12). Clean, core and tail extracted: 4.72 to 5.24 GHz in LN and 4.62 to
+    5.12 GHz in LP over the five corners; with the fault, 6.5 GHz (the sweep's end) at each.
+53. **Bench tail_noise left out the drawn straps.** It simulated the extracted tail but joined
+    its emitter straight to the emitter coil, without the E strap (0.82 ohm) and the CS strap
+    (1.33 ohm) that the drawing's wiring include puts between them in `top/vco.spice`. Fix: the
+    bench places `core_wires` as the macro does. At tt the tail current falls 1% (2.996 to
+    2.963 mA in LN), the resonance moves 20 MHz up and the least suppression falls 0.2 dB
+    (17.33 to 17.12 dB); ff_hot_lowv 15.47 dB, still the worst corner.
