@@ -35,3 +35,25 @@ unless en_tail rose, fell and rose again, ln rose once beside the fall and en_bi
 A swing is printed only where the divider's output runs at f0/2 within 1% and the tank's
 swing moved less than 2% against the 8 ns before the window. The tank is started by nothing
 but the circuit's own asymmetry (the drawn core and the clamp's release), as on silicon.
+
+## Cost
+
+Both waits run with the tank off (the clamp holds CS at VDD), with a transient max step of
+2 ns. The step is set there by the reference clock: each 0.2 ns edge of the PULSE and of
+its kit buffer is a breakpoint that the whole macro is stepped through, about 3,900 edges
+in the two waits. The tank's own truncation error sets the step while it oscillates.
+
+| Run | Corner | CPU time | Result |
+|---|---|---|---|
+| signoff sim, extracted core and tail | tt | over 15 min | stopped by the bench's time-out |
+| same | ss_cold | stopped at 6 min by hand | restarted outside signoff with the same deck |
+
+This is five or more times the 3-minute aim a corner; `signoff/pending` lists it. The way
+out that keeps the logic's own sequence is fewer or cheaper clock edges during the waits,
+which the clock's specification (40 MHz, 0.2 ns edges through a kit buffer) does not allow
+as it stands.
+
+## Figures
+
+Not measured yet: no run of the bench has finished at any corner; row main_with_logic stays
+pending.
