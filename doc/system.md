@@ -45,10 +45,12 @@ in the two waits. The tank's own truncation error sets the step while it oscilla
 
 | Run | Corner | CPU time | Result |
 |---|---|---|---|
-| signoff sim, extracted core and tail | tt | over 15 min | stopped by the bench's time-out |
-| same | ss_cold | stopped at 6 min by hand | restarted outside signoff with the same deck |
+| signoff sim, extracted core and tail | tt | over 15 min | stopped by the bench's 15-minute time-out |
+| ngspice alone on the same deck | tt | over 33 min | stopped unfinished, no figure |
+| ngspice alone on the same deck | ss_cold | over 33 min | stopped unfinished, no figure |
 
-This is five or more times the 3-minute aim a corner; `signoff/pending` lists it. The way
+This is more than ten times the 3-minute aim a corner, and the bench's time-out is now
+45 minutes; `signoff/pending` lists it. The way
 out that keeps the logic's own sequence is fewer or cheaper clock edges during the waits,
 which the clock's specification (40 MHz, 0.2 ns edges through a kit buffer) does not allow
 as it stands.
