@@ -49,11 +49,16 @@ layout-plots: gds
 # vco_ctrl with its d_cosim wrapper, loaded by ngspice through ivlng.
 RTL_SRC := rtl/vco_ctrl.sv rtl/vco_ctrl_cosim.sv
 
-rtl: build/rtl/vco_ctrl.vvp
+rtl: build/rtl/vco_ctrl.vvp build/rtl/system_cosim.vvp
 
 build/rtl/vco_ctrl.vvp: $(RTL_SRC)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s vco_ctrl_cosim -o $@ $(RTL_SRC)
+
+# bench system's block: vco_ctrl with the bench's requests, which follow its en_tail
+build/rtl/system_cosim.vvp: benches/system_cosim.sv rtl/vco_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s system_cosim -o $@ benches/system_cosim.sv rtl/vco_ctrl.sv
 
 # CI
 pytest: deps
