@@ -1,5 +1,5 @@
 * harness
-.subckt harness VDD VDIG VSS VT LN_S EB_S ET_S B1_S B0_S DP DN QP QN
+.subckt harness VDD VDIG VSS VT LN_S EB_S ET_S B1_S B0_S DP DN QP QN divgate=0
 
 * PIN BUFFERS
 * kit standard cells on VDIG, so each raw pin sees real edges and a real source impedance
@@ -28,6 +28,8 @@ RVAR VVS VVAR 10k
 XDUT VDD VSS VTUNE VVAR IREF EB ET LN B1 B0 DP DN vco
 
 * DIVIDER LOAD
-VDDD VDDD VSS {vdd}
+* divgate 1: the divider's supply follows EN_TAIL, as the synthesizer enables its divider with
+* the VCO; an idle CML divider free-runs at GHz and sets the step through a 24 us wait
+BDDD VDDD VSS V={vdd*(1 - divgate)} + {vdd*divgate}*0.5*(1 + tanh((v(ET) - {0.5*vdig})/0.02))
 XDIV DP DN QP QN VDDD VSS cml_div2
 .ends harness

@@ -15,9 +15,12 @@ VDIG vdig 0 {vdig}
 BVT vt 0 V=v(vdd)*{vref} + {vt - vref*vdd}
 
 * REFERENCE CLOCK
-* 40 MHz, 0.2 ns edges, through a kit buffer on vdig
-VCLK clks 0 PULSE(0 {vdig} 10n 0.2n 0.2n 12.3n 25n)
-XBCLK clk clks vdig 0 sg13g2_buf_2
+* 40 MHz, 0.2 ns edges, a digital source into the co-simulated logic: through a kit buffer
+* its 3,900 edges set the step of the whole macro (over 33 CPU-minutes a corner); bench
+* ctrl_sim runs the logic from the kit-buffered clock
+ACLK vdig dclk refclk
+.model refclk d_osc(cntl_array=[0 2] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=180
++ rise_delay=0.2n fall_delay=0.2n)
 
 * RESET
 * asserted at 2 ns (the logic resets on the falling edge), released at 60 ns
@@ -27,19 +30,20 @@ XBRST rst_n rsts vdig 0 sg13g2_buf_2
 * CONTROL LOGIC
 * system_cosim holds vco_ctrl and the bench's requests (en, then ln once en_tail has run);
 * done rises a few cycles after the second en_tail and ends the run
-.model tologic adc_bridge(in_low={0.3*vdig} in_high={0.7*vdig})
+* one threshold: a sample inside an edge must not read as X (design note 55)
+.model tologic adc_bridge(in_low={0.5*vdig} in_high={0.5*vdig})
 .model fromlogic dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
 .model ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"]
-ALIN [clk rst_n] [dclk drst] tologic
+ALIN [rst_n] [drst] tologic
 ADUT [dclk drst] [deb det dln db1 db0 ddone] ctrl
 ALOUT [deb det dln db1 db0 ddone] [ebs ets lns b1s b0s done] fromlogic
 
 * MACRO
 * pins through the kit's buffers, IREF, loop filter, VVAR and the CML divider load (harness)
-XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
+XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness divgate=1
 
-* The tank is off for the two 24 us waits (clamp on) and the clock's edges set the step;
-* the oscillation's own truncation error sets it while the tank runs, and tmax bounds it.
+* tmax 25 ns: the tank is off through the two 24 us waits (clamp on, divider unpowered);
+* while it runs, its own truncation error sets the step (about 7 ps).
 .options method=trap reltol=1e-4
 
 .control

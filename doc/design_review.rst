@@ -63,12 +63,15 @@ last full run showed; figures are in the README's results table with their sourc
      - Off switches of the bank turn on at negative peaks; code order reversed
      - moderate
      - Off-bit nodes at VDD/2, on-bit at VSS; code 00 = every switch on = lowest band
-     - Bench tuning, project row ``band_order``
+     - Bench tuning, project row ``band_order``; fault ``bank_bits_swapped`` (bits on each
+       other's pins) is caught by it
    * - DR-10
      - A five-time-constant enable count starts the tail 9 to 14% low
      - serious
      - Count until the tail current is within 1% of final
-     - Bench bias_loop prints the enable settling to 1%; the control logic takes its count
+     - Bench bias_loop prints the enable settling to 1% (13.2 to 20.9 us); ``rtl/vco_ctrl.sv``
+       counts 960 cycles of the 40 MHz reference (24 us); bench ctrl_sim checks the count, bench
+       system runs it on the transistor macro; fault ``ctrl_early_tail`` is caught by ctrl_bench
    * - DR-11
      - CI time budget did not close (about 100 transients a corner)
      - moderate
@@ -78,7 +81,10 @@ last full run showed; figures are in the README's results table with their sourc
      - A +-2% resonance budget could not hold over the MIM corner
      - moderate
      - The budget is the suppression itself (>= 15 dB over 4.70 to 5.06 GHz)
-     - Bench tail_noise at every corner; ``tail_resonance`` with the tail extracted
+     - Bench tail_noise at every corner; ``tail_resonance`` with the tail extracted; project rows
+       ``tail_resonance_ln`` and ``tail_resonance_lp`` (frequency of least tail noise within
+       4.47 to 5.31 GHz), since the suppression alone holds without the MIM (design note 57);
+       fault ``tail_cbe_dropped``
    * - DR-13
      - R_b body on VSS holds 2.4 to 4.8% of the gate node; 20 to 40 MHz/V of fast pushing
      - serious
@@ -105,7 +111,8 @@ last full run showed; figures are in the README's results table with their sourc
      - An edged 20 mVpp ripple needs <= 23.6 MHz/V at 50 MHz, not 30
      - minor
      - Budget <= 23 MHz/V at 50 MHz; missed in band 11 (up to 29.4), listed
-     - Bench pushing (fast read 3 to 9 ns after a step stands in for 50 MHz)
+     - Bench pushing (fast read 3 to 6 ns after a step stands in for 50 MHz); bench spur on
+       the model fitted at each corner (stretch row ``supply_spur``)
    * - DR-18
      - |K_I| <= 25 GHz/A misses the -120 dBc/Hz line
      - minor
@@ -126,7 +133,7 @@ last full run showed; figures are in the README's results table with their sourc
      - Loop filter on VDD pulls VTUNE below VSS when the rail falls
      - minor
      - Stated in the datasheet's application conditions
-     - None (a datasheet statement)
+     - None (a datasheet statement: application conditions in the datasheet)
    * - DR-22
      - Tank bus inductance of 60 to 90 pH unseen by the extraction
      - minor
@@ -141,7 +148,8 @@ last full run showed; figures are in the README's results table with their sourc
      - Fast supply pushing about 0.8 Kvco, 117 to 762 MHz/V against 60
      - serious
      - VTUNE and VVAR referred to VDD in the application circuit (architecture 2a)
-     - Bench pushing, row ``pushing`` at every corner
+     - Bench pushing, row ``pushing`` at every corner; the model carries the fast term (bench
+       model, project row ``model_kpush_fast``)
    * - R2-2
      - Phase noise judged at Vtune 0.6 V alone
      - moderate
