@@ -38,12 +38,18 @@ ALIN [rst_n] [drst] tologic
 ADUT [dclk drst] [deb det dln db1 db0 ddone] ctrl
 ALOUT [deb det dln db1 db0 ddone] [ebs ets lns b1s b0s done] fromlogic
 
+* START KICK
+* ngspice's devices make no noise: EN_TAIL's edge reaches one side of the tank through 2 fF,
+* a few mV, as bench startup's 1 mV kick (a start from the drawn asymmetry alone took 20 ns)
+CKICK xh.et xh.xdut.outp 2f
+
 * MACRO
 * pins through the kit's buffers, IREF, loop filter, VVAR and the CML divider load (harness)
 XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness divgate=1
 
-* tmax 25 ns: the tank is off through the two 24 us waits (clamp on, divider unpowered);
-* while it runs, its own truncation error sets the step (about 7 ps).
+* tmax 5 ns: the tank is off through the two 24 us waits (clamp on, divider unpowered);
+* while it runs, its own truncation error sets the step (about 7 ps). With 25 ns the tail's
+* npn13G2 stopped the run at the second en_tail (timestep too small).
 .options method=trap reltol=1e-4
 
 .control

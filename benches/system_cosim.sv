@@ -4,8 +4,8 @@
 
 module system_cosim #(
   parameter int START_CYCLES = 4,   // reset release to en
-  parameter int HOLD_CYCLES = 3,    // low power's oscillation after en_tail, in cycles
-  parameter int DONE_CYCLES = 6,    // low noise's oscillation after en_tail, in cycles
+  parameter int HOLD_CYCLES = 1,    // low power's oscillation after en_tail, in cycles
+  parameter int DONE_CYCLES = 3,    // low noise's oscillation after en_tail, in cycles
   parameter logic [1:0] BAND = 2'b01
 ) (
   input  wire clk,

@@ -33,11 +33,14 @@ source-follower buffer drives a CML divider through AC coupling.
 | `cells/` | one hand-written `.subckt` a block (xcp, varactor, cbank, tail, bias, buf) and `core`, which groups the pair, varactor and bank as drawn |
 | `layout/` | `core.py`, the drawing of `core` and `tail` on the kit's PCells (`make gds`), and the project's own layout checks |
 | `top/` | `vco.spice`, the macro with the two lumped coils, and the wiring include that the drawing generates |
-| `benches/` | plain ngspice decks and their fixtures (harness, CML divider) |
+| `model/` | `vco.va`, the Verilog-A model of the macro (OpenVAF, `make model`) |
+| `rtl/` | `vco_ctrl.sv`, the enable, mode and band sequencer, and its d_cosim wrapper (`make rtl`) |
+| `flow/` | `run.sh`, the control logic through the kit's stock OpenROAD flow and OpenSTA |
+| `benches/` | plain ngspice decks and their fixtures (harness, CML divider), the logic's benches |
 | `meas/` | measurement code and the benches' post scripts (Python, numpy, scipy) |
 | `tests/` | pytest cases of the measurement code and the layout checks; planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the review table, tuning and phase-noise notes, layout, crossings, plots |
+| `doc/` | the datasheet, design notes, the review table, notes on tuning, phase noise, layout, the model, the control logic and the system bench, records, plots |
 
 ## Sign-off
 
@@ -51,8 +54,10 @@ stands in `signoff/pending`, with its reason; CI prints that list.
 - The test command: `make test` (pytest, the R_b bulk check on the extracted core, then
   `signoff run` on `signoff/core.toml`, `signoff/tail.toml` and `signoff/vco.toml`). CI runs it
   through `.ci/run`.
-- Outside CI: `make crossings` (short benches at the range crossings, `doc/crossings.md`) and
-  `make pn-sweep CORNER=tt` (phase noise over the full Vtune sweep, `doc/records/`).
+- Outside CI: `make crossings` (short benches at the range crossings, `doc/crossings.md`),
+  `make pn-sweep CORNER=tt` (phase noise over the full Vtune sweep), `make pushing-gnd CORNER=tt`
+  (pushing with VTUNE and VVAR held to ground) and `make spur-sweep` (the model's spur against
+  ripple frequency); each records its result in `doc/records/`.
 
 ## Results
 
@@ -91,4 +96,4 @@ conditions, pushing), `doc/phase-noise.md` (the estimate), `doc/layout.md` (the 
 `doc/crossings.md` (range crossings), `doc/design-notes.md` (failures, causes and fixes) and
 `doc/design_review.rst` (the review table).
 
-![Tuning at tt](doc/plots/tuning_tt.png)
+![Tuning](doc/plots/tuning.png)

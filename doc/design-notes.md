@@ -384,3 +384,27 @@ variants. Figures that the rows judge come from the benches named.
     bench places `core_wires` as the macro does. At tt the tail current falls 1% (2.996 to
     2.963 mA in LN), the resonance moves 20 MHz up and the least suppression falls 0.2 dB
     (17.33 to 17.12 dB); ff_hot_lowv 15.47 dB, still the worst corner.
+59. **Bench system ran over 33 CPU-minutes a corner.** First cut: 1 us of the sequence took
+    581 s at tt (68,800 points). Causes: the CML divider, powered through both 24 us waits with
+    no input, free-runs at GHz and holds the step near 15 ps; with it off, the 40 MHz clock's
+    edges through its kit buffer still cost 37 s a microsecond. Fixes: the harness's `divgate`
+    powers the divider with EN_TAIL in this bench only; the reference clock is a digital source
+    into the co-simulated logic (its pins still reach the macro through the kit's buffers, and
+    bench ctrl_sim keeps the buffered clock); tmax 5 ns (25 ns stopped the run at the second
+    en_tail with timestep too small at the tail's npn13G2); a 2 fF kick from EN_TAIL onto OUTP
+    stands for the noise that starts the tank. Oscillation windows cut to about 75 to 100 ns.
+
+## CI time
+
+60. **Second attempt on CI time: shorter reads, fewer runs.** Bench pushing now takes each
+    point in two runs (step and step back in one, 27 ns; the settled run at the stepped supply,
+    14 ns) in place of two 27 ns runs and a ground-held run (now `make pushing-gnd`), with 3 ns
+    reads; bench phase_noise reads 3 ns windows (33 ns runs, from 42); bench tuning reads 4 ns
+    (15 ns runs, from 20). At tt: pushing 927 to 726 s, phase_noise 1139 to 1013 s, tuning 267
+    to 241 s. The cost a run is near 1 CPU-second a simulated ns with the extracted core from
+    the first nanosecond on (2,900 points of 7 ps for 20 ns, 6 ms each): the extraction gives
+    each finger its own device (265 in `core` against about 20 in its schematic), so every step
+    evaluates about 400 PSP devices. A start from a larger kick (0.2 V) with the gates released
+    at 5 ns settled to a frequency 4 MHz off and was dropped. Moving the fast read from 3-9 ns to
+    3-6 ns after the step raised the fast pushing at tt from 25.3 to 31.2 MHz/V (LN band 11):
+    part of the fast response relaxes within a few ns.

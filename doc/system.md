@@ -8,8 +8,8 @@ extracted, the bias and buffer cells as schematics, the pin buffers, IREF, loop 
 and the CML divider of the harness. `vco_ctrl` drives the macro's pins through d_cosim
 (Icarus, `build/rtl/system_cosim.vvp` from `make rtl`): its five outputs leave the block
 through dac_bridges on vdig (0.2 ns edges) and reach EN_BIAS, EN_TAIL, LN, B1 and B0 through
-the kit's sg13g2_buf_2. The 40 MHz reference clock is a PULSE with 0.2 ns edges through a
-kit buffer on vdig; so is the reset.
+the kit's sg13g2_buf_2. The 40 MHz reference clock is a digital source (XSPICE d_osc, 0.2 ns
+edges) into the co-simulated logic; the reset is a PULSE through a kit buffer on vdig.
 
 The d_cosim block is `benches/system_cosim.sv`: `vco_ctrl` from `rtl/vco_ctrl.sv` and the
 bench's requests, which follow the logic's own en_tail. It is a command bench
@@ -25,35 +25,33 @@ the .vvp is missing (ngspice would hang at its load), runs ngspice and measures.
 | `en` with low power, band 01 | 4 cycles after the release | bench request |
 | `en_bias` | after the logic's two-flop reset and request synchronizers | vco_ctrl |
 | `en_tail` | WAIT_CYCLES (960, 24 us) after `en_bias` | vco_ctrl |
-| `ln_req` | 3 cycles after `en_tail` | bench request |
+| `ln_req` | 1 cycle after `en_tail` | bench request |
 | `en_tail` low, `ln` high, full wait again, `en_tail` | 24 us | vco_ctrl |
 | end of run | 3 cycles after the second `en_tail` | bench request |
+
+Each mode oscillates about 75 to 100 ns; the tank settles within 20 ns of `en_tail`.
 
 The read window of each mode is the last 8 ns of its oscillation (before `en_tail` falls,
 less 2 ns, and the end of the run). The script finds both from the pins themselves and fails
 unless en_tail rose, fell and rose again, ln rose once beside the fall and en_bias rose once.
 A swing is printed only where the divider's output runs at f0/2 within 1% and the tank's
-swing moved less than 2% against the 8 ns before the window. The tank is started by nothing
-but the circuit's own asymmetry (the drawn core and the clamp's release), as on silicon.
+swing moved less than 2% against the 8 ns before the window. ngspice's devices make no
+noise, so the buffered EN_TAIL pin reaches OUTP through 2 fF (`CKICK`): its edge leaves a few
+mV across the tank, as bench startup's 1 mV kick does. A start from the drawn asymmetry
+alone took about 20 ns with the trapezoidal rule and did not come in low power with Gear's.
 
 ## Cost
 
-Both waits run with the tank off (the clamp holds CS at VDD), with a transient max step of
-2 ns. The step is set there by the reference clock: each 0.2 ns edge of the PULSE and of
-its kit buffer is a breakpoint that the whole macro is stepped through, about 3,900 edges
-in the two waits. The tank's own truncation error sets the step while it oscillates.
+The first cut ran over 33 CPU-minutes a corner without finishing (tt and ss_cold). Two causes
+(design note 59): the CML divider, powered through the waits with no input, free-runs at GHz
+and held the step near 15 ps for 48 us (1 us took 581 s); and the kit-buffered clock's 3,900
+edges each took the whole macro through tens of small steps (37 s a microsecond with the
+divider off). Fixes: the harness's `divgate` powers the divider with EN_TAIL (a synthesizer
+enables its divider with the VCO), the clock is a digital source into the logic (bench ctrl_sim
+keeps the kit-buffered clock), and tmax is 5 ns. With 25 ns the tail's npn13G2 stopped the run
+at the second en_tail (timestep too small).
 
-| Run | Corner | CPU time | Result |
-|---|---|---|---|
-| signoff sim, extracted core and tail | tt | over 15 min | stopped by the bench's 15-minute time-out |
-| ngspice alone on the same deck | tt | over 33 min | stopped unfinished, no figure |
-| ngspice alone on the same deck | ss_cold | over 33 min | stopped unfinished, no figure |
-
-This is more than ten times the 3-minute aim a corner, and the bench's time-out is now
-45 minutes; `signoff/pending` lists it. The way
-out that keeps the logic's own sequence is fewer or cheaper clock edges during the waits,
-which the clock's specification (40 MHz, 0.2 ns edges through a kit buffer) does not allow
-as it stands.
+SYSTEM_COST
 
 ## Figures
 
