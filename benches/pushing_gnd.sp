@@ -26,7 +26,7 @@ foreach lnv 1 0
       alterparam b1=$b1v
       alterparam b0=$b0v
       reset
-      tran 2p 21n 11n 8p
+      tran 2p 20.6n 11n 8p
       let runs = runs + 1
       wrdata push-g-{$lnv}-{$b1v}{$b0v}-0.6.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)
     end

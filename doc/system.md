@@ -51,9 +51,24 @@ enables its divider with the VCO), the clock is a digital source into the logic 
 keeps the kit-buffered clock), and tmax is 5 ns. With 25 ns the tail's npn13G2 stopped the run
 at the second en_tail (timestep too small).
 
-SYSTEM_COST
+| Run | Corner | CPU time | Result |
+|---|---|---|---|
+| signoff sim, core and tail extracted | tt | 6.1 min | LP 629.1, LN 1192.1 mVppd |
+| signoff sim, core and tail extracted | ss_cold | 6.8 min | LP 621.6, LN 1183.2 mVppd |
+| clean-clone CI, five corners (ddb169a) | all | about 32 min of run time in all | row met, below |
 
 ## Figures
 
-Not measured yet: no run of the bench has finished at any corner; row main_with_logic stays
-pending.
+Clean-clone CI, revision ddb169a, core and tail extracted, bias and buffer schematic; swing at
+the divider input (mVppd) where the divider toggles at f0/2.
+
+| Corner | LP | LN |
+|---|---|---|
+| tt | 629.1 | 1192.1 |
+| ss_cold | 621.6 | 1183.2 |
+| ff_hot | 622.8 | 1159.2 |
+| ff_hot_lowv | 533.2 | 1037.7 |
+| ss_cold_highv | 722.8 | 1328.8 |
+
+Row main_with_logic (at least 400 mVppd) is met at every corner; the same swings as bench osc
+within 1% where both ran (tt: 630.8 and 1196.8 in osc).

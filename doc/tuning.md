@@ -34,7 +34,8 @@ and forward-biases the n-wells. A discharge path belongs to the loop.
 
 ## Results
 
-Schematic figures, each from one `signoff sim signoff/vco.toml BENCH --corner CORNER` run of
+These are the second circuit's schematic runs, before the core was drawn and before design note
+60 moved the fast read to 3 to 6 ns; the datasheet gives the extracted figures. Schematic figures, each from one `signoff sim signoff/vco.toml BENCH --corner CORNER` run of
 the named bench. Pushing is the worst over both modes, the four bands and Vtune 0.2 and
 0.6 V, for a 30 mV step inward from the corner's supply. The fast figure is read 3 to 9 ns
 after the step, with the gates and the bias filter holding their charge (our stand-in for
