@@ -1,17 +1,6 @@
-"""Makes the datasheet's curves in doc/plots/ from the tables that one sign-off run leaves.
+"""Datasheet curves in doc/plots/ from one sign-off run's tables.
 
-    python3 doc/make_plots.py RUN REVISION
-
-RUN is a run's build/signoff/vco/spec (bench folders, one folder a corner, as `signoff run`
-leaves them); REVISION names the run in each plot. Each PNG says it was generated here.
-  tuning.png          f0 against Vtune, each band and mode, at tt and the two frequency
-                      extremes: transistor points and the fitted model (bench model)
-  pn_contributors.png the phase-noise estimate's four contributors, each band and mode, at tt
-                      (bench phase_noise; an ESTIMATE)
-  tail_noise.png      the resonant tail's output noise against the plain tail's at tt
-                      (bench tail_noise, .noise)
-  pushing.png         the model's supply pushing against ripple frequency at tt, LN and LP
-                      band 11, with bench pushing's transistor figures (fast and DC)
+Usage: python3 doc/make_plots.py BUILD/signoff/vco/spec REVISION
 """
 import csv
 import math

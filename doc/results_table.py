@@ -1,11 +1,6 @@
-"""Prints the results table of README.md and doc/datasheet.md from a sign-off run.
+"""Results table of README.md and doc/datasheet.md from a sign-off run.
 
-    python3 doc/results_table.py BUILD_SIGNOFF_DIR REVISION
-
-BUILD_SIGNOFF_DIR is a run's build/signoff (it holds vco/, core/, tail/ with spec/table.md and
-spec/values.csv, which `signoff run` writes). Each row of each configuration gives its worst
-figure, where it fell and its status as signoff printed them; the source column says which
-netlist the bench ran: core and tail extracted in every configuration, the rest as named.
+Usage: python3 doc/results_table.py BUILD/signoff REVISION
 """
 import os
 import sys

@@ -1,15 +1,6 @@
 """Command benches model and spur: transistor runs at this corner, the model fitted to them.
 
-python3 -m meas.model_bench model|spur, from the project's root, with signoff's environment
-(SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VDIG). Exits non-zero
-when a simulation fails or a figure is missing.
-
-model: benches/model_tran.sp in each mode and band (a Vtune staircase, then a 30 mV supply
-  step inward at Vtune 0.2 V); the tuning curve is fitted from Vtune 1.1, 0.8, 0.4 and 0.1 V only, the model runs at
-  the compare points 1.0, 0.6 and 0.2 V, and f_error_pct is printed for each. Also the
-  model's phase error on a constant-frequency run, and the fitted fast pushing.
-spur: the same deck in LN band 11 alone (the worst fast pushing at tt); the model with a 20 mVpp,
-  50 MHz edged ripple on its supply, and the FFT of its output.
+Usage: python3 -m meas.model_bench model|spur
 """
 
 import os

@@ -1,19 +1,4 @@
-"""Post script of bench pushing: supply pushing per mode and band, from DC to 50 MHz.
-
-Reads what benches/pushing.sp wrote in $SIGNOFF_DIR, per mode (ln 1, 0), band and Vtune
-(0.2 V and 0.6 V, the top of the Kvco curve):
-  push-a-<ln>-<band>-<vt>.txt  settled at the corner's supply (W1), 3 to 6 ns after a 30 mV
-                               step inward (W2), 3 to 6 ns after the step back (W3)
-  push-b-<ln>-<band>-<vt>.txt  settled at the stepped supply (W1)
-The steps are read from v(vdd) itself. Fast reads (the varactor gates and the bias filter
-holding their charge) carry supply ripple from the bias corners up to about 50 MHz; the DC
-read compares two settled runs at the same time after their start, in which the drift after
-the start (the bias filter and the tail's temperature settle over microseconds) cancels. The
-fast figure takes the step and the step back together, equally spaced, so that a drift
-common to both cancels; each direction is printed apart as well. kpush_mhz_v is the worse
-magnitude of fast and DC per mode and band. Held to ground (datasheet only):
-meas/post_pushing_gnd.py.
-"""
+"""Post script of bench pushing: supply pushing per mode and band, from DC to 50 MHz."""
 import os
 import sys
 
@@ -26,6 +11,10 @@ MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 VTS = ("0.2", "0.6")
 COLS = ["v(xh.xdut.outp)", "v(xh.xdut.outn)", "v(vdd)"]
+# READ WINDOWS OF RUN a: settled, 3-6 ns after the step inward, 3-6 ns after the step back
+# The frequency drifts after the start (bias filter, tail temperature): the two fast reads,
+# equally spaced, cancel a drift common to both, and the DC read compares run b with run a at
+# the same time after their start.
 WINDOWS = ((11.1e-9, 14.1e-9), (17.5e-9, 20.5e-9), (24e-9, 27e-9))
 MIN_STEP = 0.02                # V; the deck steps 30 mV
 

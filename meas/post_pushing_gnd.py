@@ -1,10 +1,4 @@
-"""Post script of bench pushing_gnd (signoff/records/vco.toml, outside CI): the fast supply
-pushing with VTUNE and VVAR held to ground, a datasheet figure.
-
-Reads push-g-<ln>-<band>-0.6.txt (benches/pushing_gnd.sp): settled at the corner's supply
-(11-14 ns), 3 to 6 ns after a 30 mV step inward at 14.5 ns. One way only: no drift is taken
-out, which the held-to-ground figure (hundreds of MHz/V) does not need.
-"""
+"""Post script of bench pushing_gnd (outside CI): fast pushing with VTUNE and VVAR on ground."""
 import os
 import sys
 

@@ -1,8 +1,6 @@
-"""Spur of the model's default (typical-corner) fit against the ripple's frequency.
+"""Spur of the model's typical-corner defaults against ripple frequency (outside CI).
 
-python3 -m meas.spur_sweep RUN_DIR > table.md: the model alone (no transistor run), LN band
-11 at Vtune 0.2 V, a 20 mVpp edged ripple on VDD at each frequency of RIPPLE; prints a
-Markdown table. Exits non-zero when a run or a measure fails.
+Usage: python3 -m meas.spur_sweep RUN_DIR > table.md
 """
 import os
 import sys

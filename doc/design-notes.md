@@ -408,3 +408,17 @@ variants. Figures that the rows judge come from the benches named.
     at 5 ns settled to a frequency 4 MHz off and was dropped. Moving the fast read from 3-9 ns to
     3-6 ns after the step raised the fast pushing at tt from 25.3 to 31.2 MHz/V (LN band 11):
     part of the fast response relaxes within a few ns.
+61. **The held-to-ground pushing run stops at its last point.** `make pushing-gnd CORNER=tt`
+    with core and tail extracted: every run ended with "timestep too small" at the bias block's
+    npn13G2 at the run's stop time (21 ns, and again at 20.6 ns), after the read windows. Cause
+    not found; the same steps with VTUNE and VVAR on VDD (bench pushing) run clean. Not fixed:
+    the failure is recorded in doc/records/pushing-gnd-tt.md and the datasheet keeps the
+    schematic figure, saying so.
+62. **The flow's power grid did not fit the first floorplan.** Bench ctrl_flow: PDN-0185, the
+    TopMetal1 straps found no room in the first, smaller core. Fix: a 120 x 120 um die with an
+    80 x 80 um core (flow/config.mk); 2,468 um2 of cells.
+63. **The logic's outputs were unknown until the first clock edge.** Bench system's first cut
+    held rst_n low from time zero: with no falling edge, vco_ctrl's asynchronous reset never
+    fired and its outputs stayed unknown until the reset synchroniser saw a clock. Fix: the
+    bench asserts reset on a falling edge at 2 ns, as a power-on reset does; the Icarus reset
+    test (bench ctrl_sim) asserts it with no clock edge and finds every output known.
