@@ -7,17 +7,17 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CROSSINGS := ss_hot_lowv,ff_cold_highv,tt_cold,tt_cold_wcs,tt_cold_bcs,tt_hot,tt_hot_wcs,tt_hot_bcs
 CROSS_BENCHES := osc startup headroom tail_noise bias_loop
 
-.PHONY: deps osc sim pytest test signoff gds parasitics check-rb-bulk layout-plots crossings rtl model
+.PHONY: deps osc sim pytest test signoff gds pex parasitics check-rb-bulk layout-plots crossings rtl model
 
 # PYTHON PACKAGES OF THE POST SCRIPTS
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ONE BENCH AT ONE CORNER
-osc: deps gds model
+osc: deps pex model
 	signoff sim signoff/vco.toml osc --corner tt
 
-sim: deps gds model
+sim: deps pex model
 	signoff sim signoff/vco.toml $(BENCH) --corner $(CORNER)
 
 # VERILOG-A MODEL
@@ -38,8 +38,13 @@ gds:
 parasitics: gds
 	cp build/gds/core_parasitics.spice top/core_parasitics.spice
 
-check-rb-bulk: gds
+# Magic's core netlist with its parallel fingers merged (m=N): signoff/vco.toml simulates this one,
+# core.toml Magic's own.
+pex: gds
 	signoff extract signoff/core.toml core
+	$(PYTHON) layout/reduce_pex.py build/extracted/core.spice build/extracted/core_reduced.spice
+
+check-rb-bulk: pex
 	$(PYTHON) layout/check_rb_bulk.py build/extracted/core.spice
 
 layout-plots: gds
@@ -64,7 +69,7 @@ build/rtl/system_cosim.vvp: benches/system_cosim.sv rtl/vco_ctrl.sv
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds rtl model
+signoff: pex rtl model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest check-rb-bulk signoff
@@ -78,7 +83,7 @@ spur-sweep: deps model
 	  status=$$?; cat doc/records/spur-sweep-tt.md; exit $$status
 
 # RANGE CROSSINGS, OUTSIDE CI
-crossings: deps gds model
+crossings: deps pex model
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for b in $(CROSS_BENCHES); do signoff sim -j 2 signoff/crossings/vco.toml $$b \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; \
@@ -106,7 +111,7 @@ pn-sweep: model
 
 # PUSHING HELD TO GROUND, OUTSIDE CI
 # Datasheet figure: fast supply pushing with VTUNE and VVAR on ground, recorded in doc/records/.
-pushing-gnd: deps gds model
+pushing-gnd: deps pex model
 	@mkdir -p doc/records
 	signoff sim signoff/records/vco.toml pushing_gnd --corner $(CORNER) > work/pushing-gnd-$(CORNER).txt 2>&1; \
 	  status=$$?; { echo "# Pushing held to ground at $(CORNER)"; echo; \
