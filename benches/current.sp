@@ -12,7 +12,7 @@ current: macro supply current, band 01, Vtune 0.6 V, both modes, from a transien
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(xh.xdut.outp) v(xh.xdut.outn)
+save i(vdd) v(xh.xdut.outp) v(xh.xdut.outn) l.xh.xdut.xle.le#branch
 let runs = 0
 * MODES: LN, then LP
 foreach lnv 1 0
@@ -21,7 +21,7 @@ foreach lnv 1 0
   * post_current averages whole cycles in 27-35 ns
   tran 2p 35n 20n 8p
   let runs = runs + 1
-  wrdata cur-{$lnv}.txt i(vdd) v(xh.xdut.outp) v(xh.xdut.outn)
+  wrdata cur-{$lnv}.txt i(vdd) v(xh.xdut.outp) v(xh.xdut.outn) l.xh.xdut.xle.le#branch
 end
 echo "transients = $&runs"
 .endcontrol

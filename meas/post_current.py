@@ -1,4 +1,5 @@
-"""Post script of bench current: average supply current over whole cycles of the settled window."""
+"""Post script of bench current: average supply current over whole cycles of the settled window,
+and the tail current (the mismatch rows' figure)."""
 import os
 import sys
 
@@ -9,6 +10,7 @@ from meas.wave import MeasError, cycle_frequency, read_table
 
 T0, T1 = 27e-9, 35e-9          # settled window of the deck's 35 ns runs
 MODES = {"1": "ln", "0": "lp"}
+RE = "l.xh.xdut.xle.le#branch"   # emitter current, within 0.4% of the collector's at beta >= 270
 
 
 def main():
@@ -17,7 +19,7 @@ def main():
     for ln, mode in MODES.items():
         try:
             d = read_table(os.path.join(run, f"cur-{ln}.txt"),
-                           ["i(vdd)", "v(xh.xdut.outp)", "v(xh.xdut.outn)"])
+                           ["i(vdd)", "v(xh.xdut.outp)", "v(xh.xdut.outn)", RE])
             t = d["time"]
             tc, fc = cycle_frequency(t, d["v(xh.xdut.outp)"] - d["v(xh.xdut.outn)"], T0, T1)
             half = 0.5 / fc
@@ -26,9 +28,11 @@ def main():
             ts, i = t[sel], d["i(vdd)"][sel]
             avg = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(ts)) / (ts[-1] - ts[0])
             values.collect(got, (f"idd_{mode}_ma",), abs(float(avg)) * 1e3)
+            window = (t >= T0) & (t <= T1)
+            values.collect(got, (f"itail_{mode}_ma",), abs(float(d[RE][window].mean())) * 1e3)
         except MeasError as err:
             print(f"post_current: {mode}: {err}", file=sys.stderr)
-    keys = [(f"idd_{m}_ma",) for m in MODES.values()]
+    keys = [(f"{q}_{m}_ma",) for q in ("idd", "itail") for m in MODES.values()]
     values.require(got, keys, what="post_current")
     values.emit_all(got, keys)
 
