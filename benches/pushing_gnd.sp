@@ -26,7 +26,9 @@ foreach lnv 1 0
       alterparam b1=$b1v
       alterparam b0=$b0v
       reset
-      tran 2p 20.6n 11n 8p
+      * stop at 21.3 ns: at 20.6 and 21.0 ns most runs ended with "timestep too small" at the
+      * bias block's npn13G2 on their last time point (design note 61; gear too, in 2 of 8)
+      tran 2p 21.3n 11n 8p
       let runs = runs + 1
       wrdata push-g-{$lnv}-{$b1v}{$b0v}-0.6.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)
     end

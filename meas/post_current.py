@@ -6,11 +6,8 @@ import sys
 import numpy as np
 
 from meas import values
+from meas.post_osc import MODES, RE, T0, T1   # the same 35 ns runs as bench osc
 from meas.wave import MeasError, cycle_frequency, read_table
-
-T0, T1 = 27e-9, 35e-9          # settled window of the deck's 35 ns runs
-MODES = {"1": "ln", "0": "lp"}
-RE = "l.xh.xdut.xle.le#branch"   # emitter current, within 0.4% of the collector's at beta >= 270
 
 
 def main():
