@@ -124,7 +124,7 @@ Phase noise is an ESTIMATE from .noise and transients (doc/phase-noise.md).
 |---|---|---|
 | VTUNE and VVAR on VDD, fast (3 to 6 ns after a 30 mV step) | 22.2 (ss_cold) to 31.2 (tt) MHz/V, worst LN band 11 | bench pushing, extracted, run ddb169a |
 | VTUNE and VVAR on VDD, settled (DC) | 9.3 (tt) to 13.8 (ss_cold) MHz/V | bench pushing, extracted, run ddb169a |
-| VTUNE and VVAR held to ground, fast | 183 to 373 MHz/V over four corners (schematic core, doc/tuning.md); the extracted run at tt (`make pushing-gnd`) stopped at its last time point with timestep too small (doc/records/pushing-gnd-tt.md) | schematic |
+| VTUNE and VVAR held to ground, fast (3 to 6 ns after a 30 mV step, Vtune 0.6 V) | 175 (ff_hot_lowv) to 347 (ss_cold) MHz/V over the five corners, each band and mode | bench pushing_gnd (`make pushing-gnd`), extracted, doc/records/pushing-gnd-CORNER.md, revision a70a774 |
 | model, 20 mVpp 50 MHz edged ripple | -49.7 dBc (tt) to -51.4 dBc (ss_cold); the -50 dBc stretch is missed at tt, ff_hot and ss_cold_highv | bench spur, model fitted at each corner, run ddb169a |
 
 ## Curves
@@ -196,7 +196,7 @@ Benches model and spur, run ddb169a (model fitted to the extracted transistors a
 - The full Vtune sweep of the phase-noise estimate (`make pn-sweep`, doc/records/) ran on the
   schematic at tt and ss_cold_highv; CI reads Vtune 0.2, 0.6 and 1.0 V with the core extracted.
 - Mismatch: 8 fixed seeds on the tail-current, supply-current and start-up rows only.
-- Pushing held to ground: at tt only (`make pushing-gnd`), extracted.
+- Pushing held to ground: `make pushing-gnd` at the five corners, outside CI, extracted.
 - The spur against ripple frequency (`make spur-sweep`) uses the model's typical defaults.
 - Phase noise is an estimate; ngspice has no periodic noise analysis. The pair's flicker noise
   is left out at 1 MHz (doc/phase-noise.md).
