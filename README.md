@@ -31,7 +31,7 @@ source-follower buffer drives a CML divider through AC coupling.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written `.subckt` a block (xcp, varactor, cbank, tail, bias, buf) and `core`, which groups the pair, varactor and bank as drawn |
-| `layout/` | `core.py`, the drawing of `core` and `tail` on the kit's PCells (`make gds`), and the project's own layout checks |
+| `layout/` | `core.py`, the drawing of `core` and `tail` on the kit's PCells (`make gds`), the project's own layout checks, and `reduce_pex.py`, which merges the extracted core's parallel fingers (`make pex`) |
 | `top/` | `vco.spice`, the macro with the two lumped coils, and the wiring include that the drawing generates |
 | `model/` | `vco.va`, the Verilog-A model of the macro (OpenVAF, `make model`) |
 | `rtl/` | `vco_ctrl.sv`, the enable, mode and band sequencer, and its d_cosim wrapper (`make rtl`) |
@@ -64,7 +64,9 @@ stands in `signoff/pending`, with its reason; CI prints that list.
 Figures from `signoff run` of `signoff/vco.toml`, `signoff/core.toml` and `signoff/tail.toml` in
 `.ci/run` on a clean clone (revision ddb169a; only documents changed after it). `core` and `tail`
 are drawn and extracted (capacitance, plus the generated wiring include) in every bench; bias and
-buffer are schematics. signoff words a row of a configuration that holds any schematic block as
+buffer are schematics. In `signoff/vco.toml` the core is Magic's netlist with each group of
+parallel fingers as one instance with m=N (`make pex`, `layout/reduce_pex.py`); `signoff/core.toml`
+simulates Magic's netlist as it is. signoff words a row of a configuration that holds any schematic block as
 "on the schematic". Phase noise is an estimate from .noise and transients. The model rows judge
 the Verilog-A model fitted at each corner to the extracted transistors. The datasheet
 (`doc/datasheet.md`) gives the conditions, curves and per-corner figures.
