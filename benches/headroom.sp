@@ -5,14 +5,26 @@ headroom: tail's least V_CE while oscillating against its knee at the operating 
 .include benches/tb.spice
 
 * KNEE REPLICA
-* tail device of cells/tail.spice, self-heating off and dtemp set to the oscillating run's rise
-* (held at the operating temperature, DR-7); emitter through the tail's R_x and the coil
+* tail devices of cells/tail.spice, self-heating off and dtemp set to the oscillating run's rise
+* (held at the operating temperature, DR-7); emitters through the tail's R_x and the coil
 .param vbk=0.9 dtk=0
 VBK bk 0 {vbk}
 VCK ck 0 1.0
-XQK ck bk ek 0 npn13G2 Nx=10 selft=0 dtemp={dtk}
+XQK0 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK1 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK2 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK3 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK4 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK5 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK6 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK7 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK8 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
+XQK9 ck bk ek 0 npn13G2 Nx=1 selft=0 dtemp={dtk}
 XRXK ek ekx 0 rppd w=20u l=2.3u b=0
 XLK ekx 0 coil_emitter
+
+* OPERATING TEMPERATURE
+* the extraction names the ten tail devices x20 to x29; x20's rise stands for all ten
 
 * START
 .ic v(xh.xdut.outp)={vdd+sdc*pstep+0.005} v(xh.xdut.outn)={vdd+sdc*pstep-0.005}
@@ -21,7 +33,7 @@ XLK ekx 0 coil_emitter
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.xq.t) l.xh.xdut.xle.le#branch v(ck) v(ek) i(vck)
+save v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x20.t) l.xh.xdut.xle.le#branch v(ck) v(ek) i(vck)
 let runs = 0
 * MODES: LN, then LP; band 11 at Vtune 0.2 V, the largest swing and deepest CS dip
 foreach lnv 1 0
@@ -33,9 +45,9 @@ foreach lnv 1 0
   * post_headroom reads 27-35 ns
   tran 2p 35n 20n 8p
   let runs = runs + 1
-  wrdata hr-tran-{$lnv}.txt v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.xq.t) l.xh.xdut.xle.le#branch
+  wrdata hr-tran-{$lnv}.txt v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x20.t) l.xh.xdut.xle.le#branch
   meas tran vbop avg v(xh.xdut.vb) from=27n to=35n
-  meas tran dtop avg v(xh.xdut.xt.xq.t) from=27n to=35n
+  meas tran dtop avg v(xh.xdut.xt.x20.t) from=27n to=35n
   * knee sweep at the operating base voltage and temperature rise
   alterparam vbk=$&vbop
   alterparam dtk=$&dtop

@@ -33,10 +33,10 @@ XMP1 P1 GP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=6.6p ad=6p ps=45.2u pd=13.4u
 XMP1C GP GP P1 VDD sg13_lv_pmos w=80u l=1u ng=8 as=12.9p ad=12p ps=89.8u pd=18.7u
 * power-down pull-up of GP
 XMPU GP ENR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* I_X, 24 units, 302 uA into X
-XMPX PX GP VDD VDD sg13_lv_pmos w=240u l=2u ng=24 as=37.4p ad=36p ps=258u pd=63.6u
-XMPXC X GP PX VDD sg13_lv_pmos w=480u l=1u ng=48 as=73.4p ad=72p ps=506u pd=114u
-* helper source, 2 units, 31 uA into Y; plain device for the least V_DS: with the units'
+* I_X, 48 units, 604 uA into X: two reference units in LN, four in LP
+XMPX PX GP VDD VDD sg13_lv_pmos w=480u l=2u ng=48 as=73.4p ad=72p ps=506u pd=114u
+XMPXC X GP PX VDD sg13_lv_pmos w=960u l=1u ng=96 as=145.4p ad=144p ps=1002u pd=214.8u
+* helper source, 2 units, 31 uA into Y (the units' and tail's base currents); plain device for the least V_DS: with the units'
 * R_x, Y reaches 1.047 V at ff_hot_lowv in LN (1.14 V), 93 mV from VDD, so XMPY runs in triode
 * there and the follower's V_SG falls (X 0.77 V); this, not the tail's headroom, bounds R_x
 XMPY Y GP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
@@ -50,15 +50,20 @@ XMPVC VBN GP PV VDD sg13_lv_pmos w=80u l=1u ng=8 as=12.9p ad=12p ps=89.8u pd=18.
 XMPF VSS XG Y Y sg13_lv_pmos w=20u l=0.5u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
 * 0 V loop probe: bench bias_loop injects here (Tian's method); a short in layout
 VLP XG X 0
-* dominant pole of the loop, 5.4 pF
+* dominant pole of the loop, 10.8 pF: two plates since the four reference units doubled the
+* units' gm at X (phase margin 71 to 78 deg in LP, tt, design note 64)
 XCX1 X VSS cap_cmim w=60u l=60u
+XCX2 X VSS cap_cmim w=60u l=60u
 
 * REFERENCE UNITS
-* Nx = 1, one tenth of the tail at equal current density; base fed through N R_f and
-* emitter through N (R_E + R_x), so both drops match the tail's at every beta (DR-1)
-* layout: both units beside the tail device, same orientation, for thermal tracking
+* Nx = 1, each equal to one of the tail's ten devices at equal current density; base fed
+* through N R_f and emitter through N (R_E + R_x), so both drops match the tail's at every
+* beta (DR-1)
+* four units, so that each mode averages the draws of two (LN) or four (LP): the kit draws
+* each instance's area with 10% sigma (design note 64)
+* layout: the units beside the tail devices, same orientation, for thermal tracking
 * unit 1, always on, 300 uA (LP 150 uA); B1 0.972 V, E1 145 mV (LP 0.876 V, 73 mV)
-* dummy of unit 2's select switch
+* dummy of the LP units' select switch
 XPS1 Y1 VSS Y VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=11.4u pd=5.6u
 * N R_f = 100 kohm, ten R_f units
 XRB1A Y1 Y1A VSS rppd w=1u l=38.7u b=0
@@ -99,6 +104,43 @@ XCB2B Y2 B2 cap_cmim w=75u l=75u
 XQR2 X B2 E2 VSS npn13G2 Nx=1
 XRX2 E2 E2R VSS rppd w=2u l=2.3u b=0
 XRE2 E2R VSS VSS rppd w=10u l=5.45u b=0
+
+* unit 3, always on, as unit 1
+XPS3 Y3 VSS Y VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=11.4u pd=5.6u
+XRB3A Y3 Y3A VSS rppd w=1u l=38.7u b=0
+XRB3B Y3A Y3B VSS rppd w=1u l=38.7u b=0
+XRB3C Y3B Y3C VSS rppd w=1u l=38.7u b=0
+XRB3D Y3C Y3D VSS rppd w=1u l=38.7u b=0
+XRB3E Y3D Y3E VSS rppd w=1u l=38.7u b=0
+XRB3F Y3E Y3F VSS rppd w=1u l=38.7u b=0
+XRB3G Y3F Y3G VSS rppd w=1u l=38.7u b=0
+XRB3H Y3G Y3H VSS rppd w=1u l=38.7u b=0
+XRB3I Y3H Y3I VSS rppd w=1u l=38.7u b=0
+XRB3J Y3I B3 VSS rppd w=1u l=38.7u b=0
+XCB3A Y3 B3 cap_cmim w=75u l=75u
+XCB3B Y3 B3 cap_cmim w=75u l=75u
+XQR3 X B3 E3 VSS npn13G2 Nx=1
+XRX3 E3 E3R VSS rppd w=2u l=2.3u b=0
+XRE3 E3R VSS VSS rppd w=10u l=5.45u b=0
+
+* unit 4, LP only, as unit 2
+XPS4 Y4 LNR Y VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=11.4u pd=5.6u
+XRB4A Y4 Y4A VSS rppd w=1u l=38.7u b=0
+XRB4B Y4A Y4B VSS rppd w=1u l=38.7u b=0
+XRB4C Y4B Y4C VSS rppd w=1u l=38.7u b=0
+XRB4D Y4C Y4D VSS rppd w=1u l=38.7u b=0
+XRB4E Y4D Y4E VSS rppd w=1u l=38.7u b=0
+XRB4F Y4E Y4F VSS rppd w=1u l=38.7u b=0
+XRB4G Y4F Y4G VSS rppd w=1u l=38.7u b=0
+XRB4H Y4G Y4H VSS rppd w=1u l=38.7u b=0
+XRB4I Y4H Y4I VSS rppd w=1u l=38.7u b=0
+XRB4J Y4I B4 VSS rppd w=1u l=38.7u b=0
+XMB4 B4 LNR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XCB4A Y4 B4 cap_cmim w=75u l=75u
+XCB4B Y4 B4 cap_cmim w=75u l=75u
+XQR4 X B4 E4 VSS npn13G2 Nx=1
+XRX4 E4 E4R VSS rppd w=2u l=2.3u b=0
+XRE4 E4R VSS VSS rppd w=10u l=5.45u b=0
 
 * VB FILTER
 * R_f = 10 kohm, one unit of the N R_f strings; VB 0.973 V (LP 0.876)

@@ -1,11 +1,22 @@
 * tail: resonantly degenerated npn13G2 tail with its enable clamp (drawn by layout/core.py)
 .subckt tail CS E VB EN VDD VSS
 
-* TAIL DEVICE
-* Nx = 10, the kit's largest (DR-7: >= 8): 0.30 mA a stripe in LN, V_BE 0.83 V at 3 mA (tt, op);
-* one stripe is the bias block's unit, so the mirror ratio is 10 at equal current density.
-* Self-heating on (kit default); substrate on VSS.
-XQ CS VB EI VSS npn13G2 Nx=10
+* TAIL DEVICES
+* ten npn13G2 Nx = 1 in parallel, each with its own area draw (design note 64): the kit draws
+* every instance's area with 10% sigma whatever its Nx, so one Nx = 10 device weighed ten
+* times more in the current's spread; 0.30 mA each in LN, V_BE 0.83 V at 3 mA (tt, op).
+* Each equals one bias unit at equal current density, so the mirror ratio is 10 (DR-7: Nx >= 8
+* in total). Self-heating on (kit default); substrate on VSS.
+XQ0 CS VB EI VSS npn13G2 Nx=1
+XQ1 CS VB EI VSS npn13G2 Nx=1
+XQ2 CS VB EI VSS npn13G2 Nx=1
+XQ3 CS VB EI VSS npn13G2 Nx=1
+XQ4 CS VB EI VSS npn13G2 Nx=1
+XQ5 CS VB EI VSS npn13G2 Nx=1
+XQ6 CS VB EI VSS npn13G2 Nx=1
+XQ7 CS VB EI VSS npn13G2 Nx=1
+XQ8 CS VB EI VSS npn13G2 Nx=1
+XQ9 CS VB EI VSS npn13G2 Nx=1
 
 * DC EMITTER DEGENERATION
 * R_x 33.4 ohm (tt), 100 mV at 3 mA: with R_E (15.3 ohm, the coil) the emitter drop is 146 mV
@@ -23,8 +34,8 @@ XCXA E EI cap_cmim w=57u l=57u
 XCXB E EI cap_cmim w=57u l=57u
 
 * BASE-EMITTER MIM
-* on the device's emitter, inside R_x; 149 fF with C_pi, C_x's plate load and L_E (5 nH)
-* resonates near 2f0: least tail noise at 4.84 GHz (LP) and 4.94 GHz (LN), tt, extraction of
+* on the devices' emitters, inside R_x; 149 fF with C_pi, C_x's plate load and L_E (5 nH)
+* resonates near 2f0: least tail noise at 4.78 GHz (LP) and 4.90 GHz (LN), tt, extraction of
 * the drawn tail (bench tail_noise); +-10% MIM moves it about +-4%.
 XCBE VB EI cap_cmim w=9.9u l=9.9u
 

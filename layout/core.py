@@ -22,7 +22,7 @@ BANK_BITS = [                                  # MSB first: MIM side, switch w a
 ]
 BANK_RS = dict(w=0.5, l=20.0, b=4)             # Ra, Rc: switch node to mid point
 BANK_RD = dict(w=0.5, l=40.0, b=4)             # Rd, Re: bias divider
-TAIL_NX = 10
+TAIL_N, TAIL_PITCH = 10, 6.7                   # npn13G2 Nx=1 devices, pitch of their abutting rings
 TAIL_CBE = 9.9
 TAIL_RX = dict(w=20.0, l=2.3)                  # emitter R_x, rppd
 TAIL_CX = 57.0                                 # R_x bypass, two cmim of this side (MIM.g: <= 5625 um2)
@@ -218,34 +218,45 @@ def draw_tail():
     # CS bus at the top edge (the core abuts above)
     d.box("M3", 0.0, -2.0, 40.0, 0.0)
     d.label("M3", "CS", 20.0, -1.0)
-    # npn13G2, C on the upper M1 strip, B lower, E on Metal2
-    q = pcell("npn13G2", Nx=TAIL_NX)
+    # ten npn13G2 Nx=1 in a row, each its own mismatch draw (design note 64); C on the upper
+    # M1 strip, B lower, E on Metal2; pSD rings abut
+    q = pcell("npn13G2", Nx=1)
     qx, qy = 4.0, -18.0
-    d.place(q, qx, qy)
+    xs = [qx + i * TAIL_PITCH for i in range(TAIL_N)]
+    for x in xs:
+        d.place(q, x, qy)
+    # collectors: a Metal3 bar over the row, straps up to the CS bus left of the clamp
+    # each C strip widened up on Metal1, so its via's Metal2 pad clears the emitter (M2.e)
+    for x in xs:
+        d.box("M1", x - 0.925, qy + 1.01, x + 0.925, qy + 2.15)
+    rc = [d.via(x, qy + 1.7, "M1", "M3", 1.2, 0.8) for x in xs]
+    d.box("M3", xs[0] - 0.925, qy + 1.0, xs[-1] + 0.925, qy + 3.4)
     cx0, cx1 = qx - 0.925, qx + 17.575
-    for i in range(10):
-        xv = cx0 + 1.0 + i * (cx1 - cx0 - 2.0) / 9
-        r = d.via(xv, qy + 1.24, "M1", "M3", 1.2, 0.2)
-        d.box("M3", xv - 0.5, qy + 1.0, xv + 0.5, -1.0)
-        GEO.setdefault("cs_tail", []).append(r + RSH["M3"] * (-1.0 - qy - 1.0) / 1.0)
-    # base-emitter MIM: top plate VB, bottom plate E
+    straps = [cx0 + 1.0 + i * (cx1 - cx0 - 2.0) / 9 for i in range(10)]
+    for xv in straps:
+        d.box("M3", xv - 0.5, qy + 3.4, xv + 0.5, -1.0)
+    xm = sum(straps) / len(straps)
+    bar = RSH["M3"] * sum(abs(x - xm) for x in xs) / len(xs) / 2.4
+    GEO["cs_tail"] = [1 / sum(1 / r for r in rc) + bar + RSH["M3"] * (-1.0 - qy - 3.4) / 1.0 / len(straps)]
+    # base-emitter MIM right of the row: top plate VB, bottom plate EI
     cb = pcell("cmim", w="%gu" % TAIL_CBE, l="%gu" % TAIL_CBE)
-    mx, my = 27.0, qy - 8.0
+    mx, my = xs[-1] + 9.4, qy - 8.0
     d.place(cb, mx, my)
-    d.box("M2", qx + 17.0, qy - 0.785, 25.6, qy + 0.77)
-    d.box("M2", 22.4, qy - 0.7, 25.6, qy + 1.6)
-    r = d.via(24.0, qy + 0.45, "M2", "M5", 3.0, 2.2)
-    GEO["e_tail"] = r + RSH["M2"] * (22.4 - qx - 17.575) / 1.55
-    d.box("M5", 22.3, qy - 0.7, mx + 0.2, qy + 1.6)
-    # EI (emitter, MIM bottom plate) on Metal5 down to C_x's bottom plate, clear of VB's via pad.
-    # C_x: two plates below the npn, bottom plates (EI) joined on Metal5, top plates (E) on
+    # emitters (EI): Metal2 bar through the row, a via to Metal5 at each emitter, Metal5 bar over
+    # the row to the MIM's bottom plate and, from the row's middle, down to C_x
+    d.box("M2", xs[0] - 0.925, qy - 0.785, xs[-1] + 0.925, qy + 0.77)
+    re = [d.via(x, qy, "M2", "M5", 1.5, 1.2) for x in xs]
+    d.box("M5", xs[0] - 1.0, qy - 2.0, mx + 0.2, qy + 2.0)
+    xe = (xs[0] + xs[-1]) / 2
+    GEO["e_tail"] = 1 / sum(1 / r for r in re) + RSH["M5"] * sum(abs(x - xe) for x in xs) / len(xs) / 4.0
+    # C_x: two plates below the row, bottom plates (EI) joined on Metal5, top plates (E) on
     # TopMetal1; the bottom plates load the emitter tank with about 65 fF (design note 41).
     cx = pcell("cmim", w="%gu" % TAIL_CX, l="%gu" % TAIL_CX)
     xx, xy = 2.0, -38.0 - TAIL_CX
     xb = xx + TAIL_CX + 4.0
     d.place(cx, xx, xy)
     d.place(cx, xb, xy)
-    d.box("M5", 25.0, xy + TAIL_CX, mx + 0.2, qy + 1.6)
+    d.box("M5", xe - 1.5, xy + TAIL_CX, xe + 1.5, qy)
     d.box("M5", xx + TAIL_CX, xy + 10.0, xb, xy + TAIL_CX - 10.0)
     d.box("TM1", xx + TAIL_CX - 2.0, xy + 20.0, xb + 2.0, xy + TAIL_CX - 20.0)
     # R_x right of C_x: upper head to EI on Metal5, lower head to E on TopMetal1 (C_x's top plates);
@@ -261,20 +272,17 @@ def draw_tail():
     d.via(rxx + rw / 2, rxy - 1.5, "M1", "TM1", rw - 1.0, 2.2)
     d.box("TM1", xb + TAIL_CX - 2.0, rxy - 2.8, rxx + rw - 0.3, rxy - 0.6)
     d.label("TM1", "E", xx + TAIL_CX / 2, xy + TAIL_CX / 2)
-    # base: B strip to Metal3, across below the npn to a landing beside the MIM, up to its top plate
-    bx0, bx1 = qx - 0.975, qx + 17.625
-    for i in range(6):
-        xv = bx0 + 1.0 + i * (bx1 - bx0 - 2.0) / 5
-        d.via(xv, qy - 1.14, "M1", "M3", 0.7, 0.2)
-        d.box("M3", xv - 0.5, qy - 1.6, xv + 0.5, qy - 1.0)
-    d.box("M3", bx0, qy - 1.6, mx - 3.0, qy - 1.0)
+    # base: B strips to Metal3, across below the row to a landing beside the MIM, up to its top plate
+    for x in xs:
+        d.via(x, qy - 1.14, "M1", "M3", 0.7, 0.2)
+    d.box("M3", xs[0] - 0.975, qy - 1.6, mx - 3.0, qy - 1.0)
     d.box("M3", mx - 4.6, my - 3.0, mx - 3.0, qy - 1.0)
     d.via(mx - 3.8, my - 2.2, "M3", "TM1", 1.6, 1.6)
     d.box("TM1", mx - 5.0, my - 3.2, mx + 8.0, my - 1.2)
     d.box("TM1", mx, my - 3.2, mx + 8.0, my + 6.0)
     d.label("TM1", "VB", mx - 4.0, my - 2.2)
-    # substrate ties: a row under the npn and the MIM
-    tap(d, "ptap1", 0.5, qy - 7.0, 24.0, 1.0)
+    # substrate ties: a row under the npn row
+    tap(d, "ptap1", 0.5, qy - 7.0, xs[-1] - 1.0, 1.0)
     d.label("M1", "VSS", 1.0, qy - 6.5)
     # enable clamp PMOS: drains to CS, sources and well to VDD, gate ENR
     cl = mos(d, "pmos", TAIL_CLAMP["w"], TAIL_CLAMP["l"], TAIL_CLAMP["ng"], 30.0, -9.5)

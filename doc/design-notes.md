@@ -307,6 +307,64 @@ variants. Figures that the rows judge come from the benches named.
     tail extracted). At ff_hot_lowv in LN the helper loop keeps 24 dB of DC gain (50 dB at
     tt), the cost of XMPY in triode; the tail current there is 3.014 mA.
 
+64. **Attempt 2 on the mismatch rows: ten tail devices, four reference units.** With the core's
+    parallel fingers merged (`make pex`) the mismatch stream changed and bench osc at tt read
+    2.847 to 3.037 mA in LN over the 8 samples (one under 2.85, sigma 2.4%) and 1.430 to 1.526 mA
+    in LP (sigma 2.0%), core and tail extracted. Cause: note 40's, thinned by note 49's R_x but
+    not removed; each npn13G2 instance carries a 10% area draw whatever its Nx. An operating-point
+    trial (bias and tail schematics, CS held at 0.9 V, 40 seeds at tt, mismatch switched per
+    source) split the sigma, LN / LP:
+
+    | Sources | One Nx = 10 tail, 1 / 2 units | Ten Nx = 1, 1 / 2 units | Ten Nx = 1, 2 / 4 units |
+    |---|---|---|---|
+    | All mismatch | 2.40 / 2.80% | 1.83 / 2.12% | 1.47 / 1.71% |
+    | Tail draws alone | 1.67 / 2.46% | 0.57 / 0.84% | 0.57 / 0.84% |
+    | Units' draws alone | 1.70 / 1.99% | | 1.17 / 1.20% |
+    | MOS mirrors and rppd | 0.48 / 0.40% | | 0.40 / 0.37% |
+
+    Fix: the tail as ten npn13G2 Nx = 1 in parallel sharing EI, R_x, C_x and the base-emitter
+    MIM (a row at 6.7 um pitch in layout/core.py, emitters joined on Metal2 and a Metal5 bar,
+    collectors on a Metal3 bar), and four reference units at equal density, two always on and
+    two for LP only, so that LN averages two draws and LP four. I_X doubles to 604 uA (48
+    units): 0.30 mA more supply current in each mode (bench current not rerun; about 4.7-4.9 mA
+    in LN and 3.3-3.4 mA in LP, inside the 5.1 / 3.6 mA budget of architecture section 3). The
+    units' doubled gm at X cut the helper loop's phase margin at tt from 83.0 to 71.3 degrees in
+    LP (88.5 to 82.7 in LN); a second 60 um plate at X (10.8 pF) gives 77.7 (LP) and 87.0 (LN)
+    with the same settling. The emitter tank gained a little junction capacitance, and the least
+    tail noise moved about 1.5% down, nearer 2f0: no MIM change was needed. Results, core and
+    tail extracted, bias schematic ("before" from the parent commit's runs or the notes named):
+
+    | Check | Before | Now | Run |
+    |---|---|---|---|
+    | I_tail LN, 8 samples | 2.847-3.037 mA, 1 out, sigma 2.4% | 2.934-3.084 mA, sigma 1.8% | osc, tt |
+    | I_tail LP, 8 samples | 1.430-1.526 mA, sigma 2.0% | 1.469-1.540 mA, sigma 1.9% | osc, tt |
+    | I_tail LN / LP, nominal | 2.976 / 1.497 mA | 2.976 / 1.496 mA | osc, tt |
+    | I_tail LN / LP | | 2.894 / 1.458 mA | osc, ss_cold_highv |
+    | I_tail LN / LP | | 3.010 / 1.522 mA | osc, ff_hot_lowv |
+    | Swing at the divider, least | | 633 (tt), 726 (ss_cold_highv), 537 mVppd (ff_hot_lowv) | osc |
+    | Least tail noise, LN / LP | 4.96 / 4.86 GHz (tt, note 57) | tt 4.90 / 4.78, ss_cold 4.72 / 4.64, ff_hot 5.04 / 4.90 GHz | tail_noise |
+    | Suppression, 4.70-5.06 GHz | 17.1 dB (tt, note 57) | tt 17.1, ss_cold 18.6, ff_hot 15.6 dB | tail_noise |
+    | Tail noise at 1 MHz, LN / LP | 30.3 / 22.6 pA/rtHz (tt, note 49) | tt 29.5 / 22.1, ss_cold 24.7 / 19.1, ff_hot 34.3 / 25.1 | tail_noise |
+    | Headroom margin, LN / LP | 322 / 427 mV (note 49) | 339 / 443 mV | headroom, ss_cold |
+    | Start-up t90, LP, 8 samples | 6.95 ns (note 49) | 6.94 ns, 6.82-6.98 over samples | startup, ss_cold |
+    | Helper phase margin, LN / LP | 88.5 / 83.0 deg | 87.0 / 77.7 deg; settling 16.6 / 17.3 us | bias_loop, tt |
+    | Helper phase margin, LN / LP | | 92.8 / 79.5 deg; settling 20.4 / 21.0 us | bias_loop, ss_cold |
+    | Helper phase margin, LN / LP | | 100.4 / 79.1 deg; LN DC gain 21.7 dB (24 before) | bias_loop, ff_hot_lowv |
+    | Bias block's supply current | 0.53 mA | 0.83 mA, each mode | operating point, tt, schematic |
+
+    The 8-sample figures move with every change to the netlist's order (adding the second plate
+    at X alone moved LN from 2.900-3.045 to 2.934-3.084 mA); the trial's sigma is the measure.
+    At the trial's 1.5 / 1.7% and the nominal 0.8% low in LN, an 8-sample run misses with
+    about 2% (LN) and 3% (LP) odds, against about 33% and 46% at the old 2.4 / 2.8%. The five corners' nominal spans 2.894 to
+    3.010 mA in LN, centred 1.6% low, and ss_cold_highv's 8 samples (not a row there) read 2.852
+    to 2.997 mA in LN and 1.431 to 1.500 mA in LP. We left note 39's N R_E alone: the crossings
+    (the Crossings record, run before note 49) reach 3.123 mA in LN and 1.560 mA in LP at
+    tt_cold_wcs, so a 1% lift would cross 3.15 there; they were not rerun. The fault `tail_cbe_dropped` was renewed for the
+    new drawing: with it, bench tail_noise at tt reads the least tail noise at 6.5 GHz (the sweep's
+    end) in both modes and row tail_resonance_ln misses. Bench headroom's knee replica is now ten
+    Nx = 1 devices, and it reads the operating temperature at x20, the extraction's name of one
+    tail device.
+
 ## Extracted core in every bench
 
 50. **The extracted core missed the top coverage edge.** Bench tuning at ff_hot_lowv, core
