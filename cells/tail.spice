@@ -35,7 +35,7 @@ XCXB E EI cap_cmim w=57u l=57u
 
 * BASE-EMITTER MIM
 * on the devices' emitters, inside R_x; 149 fF with C_pi, C_x's plate load and L_E (5 nH)
-* resonates near 2f0: least tail noise at 4.78 GHz (LP) and 4.90 GHz (LN), tt, extraction of
+* resonates near 2f0: least tail noise at 4.76 GHz (LP) and 4.88 GHz (LN), tt, extraction of
 * the drawn tail (bench tail_noise); +-10% MIM moves it about +-4%.
 XCBE VB EI cap_cmim w=9.9u l=9.9u
 

@@ -326,13 +326,14 @@ variants. Figures that the rows judge come from the benches named.
     MIM (a row at 6.7 um pitch in layout/core.py, emitters joined on Metal2 and a Metal5 bar,
     collectors on a Metal3 bar), and four reference units at equal density, two always on and
     two for LP only, so that LN averages two draws and LP four. I_X doubles to 604 uA (48
-    units): 0.30 mA more supply current in each mode (bench current not rerun; about 4.7-4.9 mA
-    in LN and 3.3-3.4 mA in LP, inside the 5.1 / 3.6 mA budget of architecture section 3). The
+    units): 0.30 mA more supply current in each mode, inside the 5.1 / 3.6 mA budget of
+    architecture section 3 (table). The
     units' doubled gm at X cut the helper loop's phase margin at tt from 83.0 to 71.3 degrees in
     LP (88.5 to 82.7 in LN); a second 60 um plate at X (10.8 pF) gives 77.7 (LP) and 87.0 (LN)
     with the same settling. The emitter tank gained a little junction capacitance, and the least
     tail noise moved about 1.5% down, nearer 2f0: no MIM change was needed. Results, core and
-    tail extracted, bias schematic ("before" from the parent commit's runs or the notes named):
+    tail extracted, bias schematic ("before" from runs of the design before this change, or from
+    the notes named):
 
     | Check | Before | Now | Run |
     |---|---|---|---|
@@ -340,17 +341,18 @@ variants. Figures that the rows judge come from the benches named.
     | I_tail LP, 8 samples | 1.430-1.526 mA, sigma 2.0% | 1.469-1.540 mA, sigma 1.9% | osc, tt |
     | I_tail LN / LP, nominal | 2.976 / 1.497 mA | 2.976 / 1.496 mA | osc, tt |
     | I_tail LN / LP | | 2.894 / 1.458 mA | osc, ss_cold_highv |
-    | I_tail LN / LP | | 3.010 / 1.522 mA | osc, ff_hot_lowv |
+    | I_tail LN / LP | | 3.014 / 1.524 mA | osc, ff_hot_lowv |
     | Swing at the divider, least | | 633 (tt), 726 (ss_cold_highv), 537 mVppd (ff_hot_lowv) | osc |
-    | Least tail noise, LN / LP | 4.96 / 4.86 GHz (tt, note 57) | tt 4.90 / 4.78, ss_cold 4.72 / 4.64, ff_hot 5.04 / 4.90 GHz | tail_noise |
-    | Suppression, 4.70-5.06 GHz | 17.1 dB (tt, note 57) | tt 17.1, ss_cold 18.6, ff_hot 15.6 dB | tail_noise |
-    | Tail noise at 1 MHz, LN / LP | 30.3 / 22.6 pA/rtHz (tt, note 49) | tt 29.5 / 22.1, ss_cold 24.7 / 19.1, ff_hot 34.3 / 25.1 | tail_noise |
+    | Least tail noise, LN / LP | 4.96 / 4.86 GHz (tt, note 57) | tt 4.88 / 4.76, ss_cold 4.72 / 4.64, ff_hot 5.04 / 4.88 GHz | tail_noise |
+    | Suppression, 4.70-5.06 GHz | 17.1 dB (tt, note 57) | tt 17.1, ss_cold 18.6, ff_hot 15.7 dB | tail_noise |
+    | Tail noise at 1 MHz, LN / LP | 30.3 / 22.6 pA/rtHz (tt, note 49) | tt 29.6 / 22.1, ss_cold 24.8 / 19.2, ff_hot 34.4 / 25.2 | tail_noise |
     | Headroom margin, LN / LP | 322 / 427 mV (note 49) | 339 / 443 mV | headroom, ss_cold |
-    | Start-up t90, LP, 8 samples | 6.95 ns (note 49) | 6.94 ns, 6.82-6.98 over samples | startup, ss_cold |
+    | Start-up t90, LP, 8 samples | 6.95 ns (note 49) | 6.93 ns, 6.79-7.08 over samples | startup, ss_cold |
     | Helper phase margin, LN / LP | 88.5 / 83.0 deg | 87.0 / 77.7 deg; settling 16.6 / 17.3 us | bias_loop, tt |
     | Helper phase margin, LN / LP | | 92.8 / 79.5 deg; settling 20.4 / 21.0 us | bias_loop, ss_cold |
     | Helper phase margin, LN / LP | | 100.4 / 79.1 deg; LN DC gain 21.7 dB (24 before) | bias_loop, ff_hot_lowv |
     | Bias block's supply current | 0.53 mA | 0.83 mA, each mode | operating point, tt, schematic |
+    | Supply current LN / LP, 8 samples | 4.35-4.59 / 2.95-3.07 mA | 4.75-4.91 / 3.29-3.38 mA | current, tt |
 
     The 8-sample figures move with every change to the netlist's order (adding the second plate
     at X alone moved LN from 2.900-3.045 to 2.934-3.084 mA); the trial's sigma is the measure.
