@@ -327,13 +327,12 @@ variants. Figures that the rows judge come from the benches named.
     collectors on a Metal3 bar), and four reference units at equal density, two always on and
     two for LP only, so that LN averages two draws and LP four. I_X doubles to 604 uA (48
     units): 0.30 mA more supply current in each mode, inside the 5.1 / 3.6 mA budget of
-    architecture section 3 (table). The
-    units' doubled gm at X cut the helper loop's phase margin at tt from 83.0 to 71.3 degrees in
-    LP (88.5 to 82.7 in LN); a second 60 um plate at X (10.8 pF) gives 77.7 (LP) and 87.0 (LN)
-    with the same settling. The emitter tank gained a little junction capacitance, and the least
-    tail noise moved about 1.5% down, nearer 2f0: no MIM change was needed. Results, core and
-    tail extracted, bias schematic ("before" from runs of the design before this change, or from
-    the notes named):
+    architecture section 3 (table). The units' doubled gm at X cut the helper loop's phase
+    margin at tt from 83.0 to 71.3 degrees in LP (88.5 to 82.7 in LN); a second 60 um plate at X
+    (10.8 pF) gives 77.7 (LP) and 87.0 (LN) with the same settling. The emitter tank gained a
+    little junction capacitance, and the least tail noise moved about 1.5% down, nearer 2f0: no
+    MIM change was needed. Results, core and tail extracted, bias schematic ("before" from runs
+    of the design before this change, or from the notes named):
 
     | Check | Before | Now | Run |
     |---|---|---|---|
@@ -356,16 +355,16 @@ variants. Figures that the rows judge come from the benches named.
 
     The 8-sample figures move with every change to the netlist's order (adding the second plate
     at X alone moved LN from 2.900-3.045 to 2.934-3.084 mA); the trial's sigma is the measure.
-    At the trial's 1.5 / 1.7% and the nominal 0.8% low in LN, an 8-sample run misses with
-    about 2% (LN) and 3% (LP) odds, against about 33% and 46% at the old 2.4 / 2.8%. The five corners' nominal spans 2.894 to
-    3.010 mA in LN, centred 1.6% low, and ss_cold_highv's 8 samples (not a row there) read 2.852
-    to 2.997 mA in LN and 1.431 to 1.500 mA in LP. We left note 39's N R_E alone: the crossings
-    (the Crossings record, run before note 49) reach 3.123 mA in LN and 1.560 mA in LP at
-    tt_cold_wcs, so a 1% lift would cross 3.15 there; they were not rerun. The fault `tail_cbe_dropped` was renewed for the
-    new drawing: with it, bench tail_noise at tt reads the least tail noise at 6.5 GHz (the sweep's
-    end) in both modes and row tail_resonance_ln misses. Bench headroom's knee replica is now ten
-    Nx = 1 devices, and it reads the operating temperature at x20, the extraction's name of one
-    tail device.
+    At the trial's 1.5 / 1.7% and the nominal 0.8% low in LN, an 8-sample run misses with about
+    2% (LN) and 3% (LP) odds, against about 33% and 46% at the old 2.4 / 2.8%. The five corners'
+    nominal spans 2.894 to 3.014 mA in LN, centred 1.5% low, and ss_cold_highv's 8 samples (not
+    a row there) read 2.852 to 2.997 mA in LN and 1.431 to 1.500 mA in LP. We left note 39's N
+    R_E alone: the crossings (the Crossings record, run before note 49) reach 3.123 mA in LN and
+    1.560 mA in LP at tt_cold_wcs, so a 1% lift would cross 3.15 there; they were not rerun. The
+    fault `tail_cbe_dropped` was renewed for the new drawing: with it, bench tail_noise at tt
+    reads the least tail noise at 6.5 GHz (the sweep's end) in both modes and row
+    tail_resonance_ln misses. Bench headroom's knee replica is now ten Nx = 1 devices, and it
+    reads the operating temperature at x20, the extraction's name of one tail device.
 
 ## Extracted core in every bench
 
