@@ -339,17 +339,16 @@ variants. Figures that the rows judge come from the benches named.
     | I_tail LN, 8 samples | 2.847-3.037 mA, 1 out, sigma 2.4% | 2.934-3.084 mA, sigma 1.8% | osc, tt |
     | I_tail LP, 8 samples | 1.430-1.526 mA, sigma 2.0% | 1.469-1.540 mA, sigma 1.9% | osc, tt |
     | I_tail LN / LP, nominal | 2.976 / 1.497 mA | 2.976 / 1.496 mA | osc, tt |
-    | I_tail LN / LP | | 2.894 / 1.458 mA | osc, ss_cold_highv |
-    | I_tail LN / LP | | 3.014 / 1.524 mA | osc, ff_hot_lowv |
-    | Swing at the divider, least | | 633 (tt), 726 (ss_cold_highv), 537 mVppd (ff_hot_lowv) | osc |
+    | I_tail LN / LP, five corners | 2.895-3.014 / 1.459-1.524 mA (note 49) | 2.894-3.014 / 1.458-1.524 mA | osc |
+    | Swing at the divider, least | 547 mVppd (note 49) | 537 mVppd (ff_hot_lowv, LP) | osc, five corners |
     | Least tail noise, LN / LP | 4.96 / 4.86 GHz (tt, note 57) | tt 4.88 / 4.76, ss_cold 4.72 / 4.64, ff_hot 5.04 / 4.88 GHz | tail_noise |
     | Suppression, 4.70-5.06 GHz | 17.1 dB (tt, note 57) | tt 17.1, ss_cold 18.6, ff_hot 15.7 dB | tail_noise |
     | Tail noise at 1 MHz, LN / LP | 30.3 / 22.6 pA/rtHz (tt, note 49) | tt 29.6 / 22.1, ss_cold 24.8 / 19.2, ff_hot 34.4 / 25.2 | tail_noise |
     | Headroom margin, LN / LP | 322 / 427 mV (note 49) | 339 / 443 mV | headroom, ss_cold |
     | Start-up t90, LP, 8 samples | 6.95 ns (note 49) | 6.93 ns, 6.79-7.08 over samples | startup, ss_cold |
     | Helper phase margin, LN / LP | 88.5 / 83.0 deg | 87.0 / 77.7 deg; settling 16.6 / 17.3 us | bias_loop, tt |
-    | Helper phase margin, LN / LP | | 92.8 / 79.5 deg; settling 20.4 / 21.0 us | bias_loop, ss_cold |
-    | Helper phase margin, LN / LP | | 100.4 / 79.1 deg; LN DC gain 21.7 dB (24 before) | bias_loop, ff_hot_lowv |
+    | Helper phase margin | 82.2-97.1 deg (note 49) | 76.3-100.4 deg, LP the lower; settling 13.7-21.0 us | bias_loop, five corners |
+    | Helper DC gain, LN | 24 dB (note 49) | 21.7 dB | bias_loop, ff_hot_lowv |
     | Bias block's supply current | 0.53 mA | 0.83 mA, each mode | operating point, tt, schematic |
     | Supply current LN / LP, 8 samples | 4.35-4.59 / 2.95-3.07 mA | 4.75-4.91 / 3.29-3.38 mA | current, tt |
 
