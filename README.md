@@ -19,7 +19,7 @@ source-follower buffer drives a CML divider through AC coupling.
                    |
                   CS  <-- en_tail clamp (PMOS to VDD)
                    |
-         tail: npn13G2 Nx=10 + base-emitter MIM --- VB <-- bias: mirror from IREF, beta helper,
+         tail: 10 x npn13G2 Nx=1 + base-emitter MIM - VB <-- bias: mirror from IREF, beta helper,
                    | E                                     equal-drop base resistors, LN unit,
               coil_emitter (5 nH, Q 10)                    rppd/cmim filter, VBN for the buffer
                    |

@@ -33,7 +33,7 @@ samples agree, so a bus whose bits land on different edges never applies a half-
 | mode change | `en_tail` low, `ln` one edge later, full count again | 960 |
 | `en` falls | all five low | |
 
-WAIT_CYCLES: bench bias_loop's enable settling to 1% of the tail current is 13.2 to 20.9 us
+WAIT_CYCLES: bench bias_loop's enable settling to 1% of the tail current is 13.7 to 21.0 us
 over the corners, and DR-10 asks for at least 8 R_f C_f at wcs; 960 cycles (24 us) hold both.
 A mode change moves the bias current, so it waits the full count again. A band change leaves
 the bias alone; 200 ns low lets the tank decay (a few ns) before the bank switches and the

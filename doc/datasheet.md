@@ -25,7 +25,7 @@ clock and takes mode and band changes through the tail enable.
                    |
                   CS  <-- EN_TAIL clamp                      vco_ctrl (40 MHz ref clock)
                    |                                           EN_BIAS EN_TAIL LN B1 B0
-         tail: npn13G2 Nx=10 + base-emitter MIM --- VB <-- bias: mirror from IREF, beta helper,
+         tail: 10 x npn13G2 Nx=1 + base-emitter MIM - VB <-- bias: mirror from IREF, beta helper,
                    | E                                     LN unit, rppd/cmim filter
               coil_emitter (5 nH, Q 10)
                    |
@@ -152,7 +152,7 @@ Drawn cells (`layout/core.py`, doc/layout.md):
 |---|---|---|
 | reset | all low | asynchronous |
 | `en` rises | EN_BIAS high, LN and band registered | 3 cycles |
-| wait | EN_TAIL low | 960 cycles, 24 us (bias_loop's settling to 1%: 13.2 to 20.9 us; DR-10) |
+| wait | EN_TAIL low | 960 cycles, 24 us (bias_loop's settling to 1%: 13.7 to 21.0 us; DR-10) |
 | count ends | EN_TAIL high | |
 | band change | EN_TAIL low, new code at 4 cycles, EN_TAIL high at 8 | 200 ns |
 | mode change | EN_TAIL low, LN, full wait again | 24 us |
