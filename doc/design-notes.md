@@ -422,3 +422,91 @@ variants. Figures that the rows judge come from the benches named.
     fired and its outputs stayed unknown until the reset synchroniser saw a clock. Fix: the
     bench asserts reset on a falling edge at 2 ns, as a power-on reset does; the Icarus reset
     test (bench ctrl_sim) asserts it with no clock edge and finds every output known.
+
+## Pushing attempts
+
+Trial runs below are uncommitted scratch runs of the macro decks of benches phase_noise (its
+K_I transient: 2% more pair current from 14.5 ns) and pushing (both runs of a point), cut to
+LN, band 11, Vtune 0.2 V unless named, with the core extracted (fingers merged, `make pex`)
+and the tail extracted; each change is added to the extracted core as schematic devices.
+Before any change they read K_I -50.1 / -53.6 / -49.2 GHz/A and a fast pushing of
+30.8 / 29.8 / 31.2 MHz/V at tt / ss_cold_highv / ff_hot (the clean-clone run of ddb169a,
+unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_cold_highv).
+
+65. **Attempt 2 on K_I: the pair's gates AC-coupled and biased under VDD.** Note 42 puts
+    half of K_I in the pair, which runs into triode at the swing's peaks (the gate sits up
+    to 1 V above its drain at LN band 11). Each gate now takes the opposite tank node through
+    a 2.03 pF cap_cmim (36.8 um, gate on the top plate, about 4 C_gg) and its DC from VG =
+    VDD - 0.25 V through 100 kohm and 4 Mohm of rppd (the varactor's gate pattern, bulk pins
+    on VDD); VG is an ideal source stacked on VDD in the trial. Results, trial runs:
+
+    | Variant | Corner | f0 (GHz) | K_I (GHz/A) | Fast / DC pushing (MHz/V) |
+    |---|---|---|---|---|
+    | none | tt | 2.692 | -50.1 | 30.8 / 5.8 |
+    | VG = VDD - 0.25 V | tt | 2.749 | -45.4 | 27.0 / 0.5 |
+    | VG = VDD - 0.25 V, Cf 20.3 um (f0 held) | tt | 2.695 | -44.3 | 25.4 / 0.5 |
+    | VG = VDD - 0.25 V | ss_cold_highv | 2.846 | -50.3 | 26.4 / -0.5 |
+    | VG = VDD - 0.25 V, Cc 1.0 pF | tt | 2.768 | -45.4 | 26.5 / 0.2 |
+    | VG = VDD - 0.4 V | tt | 2.765 | -40.7 | 23.5 / -31.4 |
+    | pair 120 um (24 fingers a side), Cf 21.3 um | tt | 2.690 | -40.9 | 24.9 / 3.2 |
+
+    The pair's gate capacitance now reaches the tank through Cc, so f0 rises 2%; with the
+    fixed MIM grown to hold it, the swing grows by 5% (1.05 to 1.11 V differential peak at tt)
+    and K_I falls by a tenth, far from 20 GHz/A. A deeper bias (0.4 V) gains another 5 GHz/A
+    but lowers CS by as much: the tail then sits near saturation, its current falls to 2.94 mA
+    and moves with VDD, and the DC pushing reaches -31 MHz/V. The smaller pair (note 42's
+    width trend), with the fixed MIM grown to hold f0, gives the same -41 GHz/A at tt at the
+    cost of V_GS at ss_cold (headroom and start-up, not run). A segment of the varactor with
+    its well on VDD, parked in inversion to give the opposite AM-to-FM, moved K_I by +1 to +4
+    GHz/A at 80 um (taps T1 and T2, Cf cut to hold f0). Cause of the remainder: the varactor's
+    share (about -23 GHz/A, note 42) is untouched, and the pair keeps part of its triode swing
+    at any gate level that leaves the tail its headroom. Not fixed; the K_I row stays pending.
+66. **Attempt 3, on the supply pushing: the pair in an isolated p-well.** The trial runs show
+    that the fast pushing is not the swing's AM-to-FM of notes 42 and 46: at tt the swing
+    moves by 0.5 mVppd (of 2105) for the 30 mV step, and d(swing)/d(I_tail) reads 577 V/A,
+    4 R_p / pi, so the LN swing is current-limited at this point; the frequency steps by
+    -1.0 MHz within the 1 ns edge and holds for 4 ns. Every node of the tank, the varactor
+    gates (99.4%), VTUNE (98.6%) and CS (97%) follow the step, so only what refers to VSS
+    sees it. With the pair's bulk alone moved onto a source that follows VDD, the fast
+    pushing reads 13.8 MHz/V at tt, and with the whole core's VSS pin moved, 8.2: the pair's
+    body (its channel-to-bulk and drain junction charge, and the body effect) is about
+    17 MHz/V of the 31. The change: the pair sits in the kit's isolation box (isolbox: nBuLay
+    under a p-well, NWell ring on VDD), and its p-well goes to VSS through a 4 Mohm rppd
+    (w 0.5 um, l 100 um, 75 bends, bulk pin on VDD). At DC the body stays on VSS, so the
+    operating point is unchanged; above about 60 kHz the p-well-to-ring junction (0.71 pF for
+    a 70 x 14 um box, an estimate of the drawn pair's outline, .ac at tt) carries it with
+    VDD. Results, trial runs:
+
+    | Variant | Corner, mode | K_I (GHz/A) | Fast / DC pushing (MHz/V) | Swing (V diff peak) |
+    |---|---|---|---|---|
+    | none | tt, LN | -50.1 | 30.8 / 5.8 | 1.053 |
+    | p-well, 4 Mohm to VSS | tt, LN | -50.6 | 13.5 / 5.2 | 1.053 |
+    | none | ss_cold_highv, LN | -53.6 | 29.8 / 3.1 | 1.122 |
+    | p-well, 4 Mohm to VSS | ss_cold_highv, LN | -54.0 | 13.2 / 1.8 | 1.122 |
+    | none | ff_hot, LN | -49.2 | 31.2 / 10.3 | 1.025 |
+    | p-well, 4 Mohm to VSS | ff_hot, LN | -49.6 | 12.3 / 9.9 | 1.025 |
+    | none | ff_hot_lowv, LN | -44.8 | 22.9 / -0.6 | 0.965 |
+    | p-well, 4 Mohm to VSS | ff_hot_lowv, LN | -44.4 | 6.0 / -1.0 | 0.965 |
+    | none | tt, LN, Vtune 0.6 V | -36.4 | 29.3 / 8.5 | 0.977 |
+    | p-well, 4 Mohm to VSS | tt, LN, Vtune 0.6 V | -36.3 | 14.0 / 8.4 | 0.977 |
+    | p-well, box 140 x 14 um | tt, LN | -50.7 | 13.7 / 5.5 | 1.053 |
+    | none | tt, LP | -43.1 | 21.0 / 8.1 | 0.629 |
+    | p-well, 4 Mohm to VSS | tt, LP | -43.0 | 10.9 / 8.1 | 0.628 |
+    | p-well on CS | tt, LN | -57.8 | 11.0 / -14.6 | 0.969 |
+    | p-well on CS | ss_cold_highv, LN | -57.1 | 9.4 / -16.0 | 1.064 |
+
+    With the body tied to CS the box's 0.71 pF loads CS at 2f0 (42 ohm at 5.4 GHz): the swing
+    falls 8% and K_I grows, so it was dropped. The resistive tie meets the 23 MHz/V budget at
+    50 MHz at the four corners and both Vtune points tried, whatever the box's size, with
+    f0, swing and tail current within 0.1% and K_I within 1% of the unchanged core, so the
+    phase-noise estimate's inputs at this point are unchanged; the
+    4 Mohm's noise on the body, 14 nV/rtHz at 1 MHz, through the body's 17 MHz/V, is about
+    -135 dBc/Hz. K_I is not touched (pending). Not yet in cells/ or the drawing; what the
+    change needs there: `xcp` gains a VDD port and an internal p-well node PW (bulk of XM1
+    and XM2), one isolbox around both devices with its NWell ring on VDD and its substrate
+    pin on VSS, and XRPW (rppd w 0.5 um, l 100 um, b 75, PW to VSS, bulk pin on VDD); in the
+    drawing the pair's tie row ties the p-well (PW), not VSS, and the ring's own VSS ties keep
+    LU.b. Also run with the change, against the unchanged core in the same scratch decks:
+    bench osc at tt, swing at the divider 1196.1 / 630.0 mVppd (LN / LP) against 1196.9 /
+    630.8; bench startup at ss_cold, t90 6.93 ns against 6.93. Not run: the other bands,
+    ss_cold, the crossings, mismatch, bench phase_noise in full, and the box as drawn.
