@@ -449,6 +449,10 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     | VG = VDD - 0.25 V, Cc 1.0 pF | tt | 2.768 | -45.4 | 26.5 / 0.2 |
     | VG = VDD - 0.4 V | tt | 2.765 | -40.7 | 23.5 / -31.4 |
     | pair 120 um (24 fingers a side), Cf 21.3 um | tt | 2.690 | -40.9 | 24.9 / 3.2 |
+    | VG = VDD - 0.25 V and pair 120 um, Cf 22 um | tt | 2.681 | -35.4 | 19.8 / -1.5 |
+    | VG = VDD - 0.25 V and pair 120 um, Cf 22 um | ss_cold_highv | 2.785 | -37.2 | 20.2 / -0.7 |
+    | the same with note 66's p-well | tt | 2.680 | -35.4 | 13.3 / -2.0 |
+    | the same with note 66's p-well | ss_cold_highv | 2.785 | -37.9 | 13.8 / 0.1 |
 
     The pair's gate capacitance now reaches the tank through Cc, so f0 rises 2%; with the
     fixed MIM grown to hold it, the swing grows by 5% (1.05 to 1.11 V differential peak at tt)
@@ -460,7 +464,13 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     its well on VDD, parked in inversion to give the opposite AM-to-FM, moved K_I by +1 to +4
     GHz/A at 80 um (taps T1 and T2, Cf cut to hold f0). Cause of the remainder: the varactor's
     share (about -23 GHz/A, note 42) is untouched, and the pair keeps part of its triode swing
-    at any gate level that leaves the tail its headroom. Not fixed; the K_I row stays pending.
+    at any gate level that leaves the tail its headroom. The 0.25 V gate bias and the 120 um
+    pair together reach -35.4 GHz/A at tt and -37.2 at ss_cold_highv, the best of the three
+    attempts, but they spend the tail's headroom: the headroom bench's deck with this core
+    reads a margin of 60 mV in LN and 172 mV in LP at ss_cold (335 and 441 mV unchanged, same
+    deck), and start-up at ss_cold takes 9.2 ns (6.9 unchanged, startup's deck); swing at the
+    divider, phase noise and the other bands were not run. Not fixed; the K_I row stays
+    pending.
 66. **Attempt 3, on the supply pushing: the pair in an isolated p-well.** The trial runs show
     that the fast pushing is not the swing's AM-to-FM of notes 42 and 46: at tt the swing
     moves by 0.5 mVppd (of 2105) for the 30 mV step, and d(swing)/d(I_tail) reads 577 V/A,
