@@ -497,6 +497,8 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     | p-well, 4 Mohm to VSS | ff_hot, LN | -49.6 | 12.3 / 9.9 | 1.025 |
     | none | ff_hot_lowv, LN | -44.8 | 22.9 / -0.6 | 0.965 |
     | p-well, 4 Mohm to VSS | ff_hot_lowv, LN | -44.4 | 6.0 / -1.0 | 0.965 |
+    | none | ss_cold, LN | -49.0 | 20.8 / -0.6 | 1.063 |
+    | p-well, 4 Mohm to VSS | ss_cold, LN | -48.5 | 5.7 / -0.6 | 1.063 |
     | none | tt, LN, Vtune 0.6 V | -36.4 | 29.3 / 8.5 | 0.977 |
     | p-well, 4 Mohm to VSS | tt, LN, Vtune 0.6 V | -36.3 | 14.0 / 8.4 | 0.977 |
     | p-well, box 140 x 14 um | tt, LN | -50.7 | 13.7 / 5.5 | 1.053 |
@@ -507,7 +509,7 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
 
     With the body tied to CS the box's 0.71 pF loads CS at 2f0 (42 ohm at 5.4 GHz): the swing
     falls 8% and K_I grows, so it was dropped. The resistive tie meets the 23 MHz/V budget at
-    50 MHz at the four corners and both Vtune points tried, whatever the box's size, with
+    50 MHz at the five corners and both Vtune points tried, whatever the box's size, with
     f0, swing and tail current within 0.1% and K_I within 1% of the unchanged core, so the
     phase-noise estimate's inputs at this point are unchanged; the
     4 Mohm's noise on the body, 14 nV/rtHz at 1 MHz, through the body's 17 MHz/V, is about
@@ -519,4 +521,4 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     LU.b. Also run with the change, against the unchanged core in the same scratch decks:
     bench osc at tt, swing at the divider 1196.1 / 630.0 mVppd (LN / LP) against 1196.9 /
     630.8; bench startup at ss_cold, t90 6.93 ns against 6.93. Not run: the other bands,
-    ss_cold, the crossings, mismatch, bench phase_noise in full, and the box as drawn.
+    LP beyond tt, the crossings, mismatch, bench phase_noise in full, and the box as drawn.
