@@ -504,6 +504,8 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     | p-well, box 140 x 14 um | tt, LN | -50.7 | 13.7 / 5.5 | 1.053 |
     | none | tt, LP | -43.1 | 21.0 / 8.1 | 0.629 |
     | p-well, 4 Mohm to VSS | tt, LP | -43.0 | 10.9 / 8.1 | 0.628 |
+    | none | ff_hot, LP | -52.6 | 26.3 / 12.3 | 0.598 |
+    | p-well, 4 Mohm to VSS | ff_hot, LP | -52.4 | 10.8 / 12.3 | 0.598 |
     | p-well on CS | tt, LN | -57.8 | 11.0 / -14.6 | 0.969 |
     | p-well on CS | ss_cold_highv, LN | -57.1 | 9.4 / -16.0 | 1.064 |
 
@@ -521,4 +523,4 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     LU.b. Also run with the change, against the unchanged core in the same scratch decks:
     bench osc at tt, swing at the divider 1196.1 / 630.0 mVppd (LN / LP) against 1196.9 /
     630.8; bench startup at ss_cold, t90 6.93 ns against 6.93. Not run: the other bands,
-    LP beyond tt, the crossings, mismatch, bench phase_noise in full, and the box as drawn.
+    LP at three corners, the crossings, mismatch, bench phase_noise in full, and the box as drawn.
