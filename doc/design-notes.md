@@ -511,16 +511,17 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
 
     With the body tied to CS the box's 0.71 pF loads CS at 2f0 (42 ohm at 5.4 GHz): the swing
     falls 8% and K_I grows, so it was dropped. The resistive tie meets the 23 MHz/V budget at
-    50 MHz at the five corners and both Vtune points tried, whatever the box's size, with
-    f0, swing and tail current within 0.1% and K_I within 1% of the unchanged core, so the
-    phase-noise estimate's inputs at this point are unchanged; the
-    4 Mohm's noise on the body, 14 nV/rtHz at 1 MHz, through the body's 17 MHz/V, is about
-    -135 dBc/Hz. K_I is not touched (pending). Not yet in cells/ or the drawing; what the
-    change needs there: `xcp` gains a VDD port and an internal p-well node PW (bulk of XM1
-    and XM2), one isolbox around both devices with its NWell ring on VDD and its substrate
-    pin on VSS, and XRPW (rppd w 0.5 um, l 100 um, b 75, PW to VSS, bulk pin on VDD); in the
-    drawing the pair's tie row ties the p-well (PW), not VSS, and the ring's own VSS ties keep
-    LU.b. Also run with the change, against the unchanged core in the same scratch decks:
-    bench osc at tt, swing at the divider 1196.1 / 630.0 mVppd (LN / LP) against 1196.9 /
-    630.8; bench startup at ss_cold, t90 6.93 ns against 6.93. Not run: the other bands,
-    LP at three corners, the crossings, mismatch, bench phase_noise in full, and the box as drawn.
+    50 MHz at the five corners and both Vtune points tried, whatever the box's size, with f0,
+    swing and tail current within 0.1% and K_I within 1% of the unchanged core, so the
+    phase-noise estimate's inputs at this point are unchanged; the 4 Mohm's noise on the body,
+    14 nV/rtHz at 1 MHz, through the body's 17 MHz/V, is about -135 dBc/Hz. K_I is not touched
+    (pending). Not yet in cells/ or the drawing; what the change needs there: `xcp` gains a
+    VDD port and an internal p-well node PW (bulk of XM1 and XM2), one isolbox around both
+    devices with its NWell ring on VDD and its substrate pin on VSS, and XRPW (rppd w 0.5 um,
+    l 100 um, b 75, PW to VSS, bulk pin on VDD); in the drawing the pair's tie row ties the
+    p-well (PW), not VSS, and LU.b needs measuring again, since the ties nearest the pair's N+
+    then sit on PW. Also run with the change, against the unchanged core in the same scratch
+    decks: bench osc at tt, swing at the divider 1196.1 / 630.0 mVppd (LN / LP) against 1196.9
+    / 630.8; bench startup at ss_cold, t90 6.93 ns against 6.93. Not run: the other bands, LP
+    at three corners, the crossings, mismatch, bench phase_noise in full, and the box as
+    drawn.
