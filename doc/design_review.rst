@@ -19,9 +19,10 @@ last full run showed; figures are in the README's results table with their sourc
      - Tail base current drops across the filter resistor; tail at a third to a half of its current
      - serious
      - Reference units fed through N R_f with emitter rppd N R_E, a PMOS-follower beta helper,
-       self-cascode mirrors (`bias`)
-     - Bench osc, project rows ``tail_current_ln`` and ``tail_current_lp`` at every corner, and
-       the same rows over 8 mismatch samples at tt
+       self-cascode mirrors (`bias`); over mismatch, R_x degeneration, the tail as ten Nx = 1
+       devices and four reference units (design notes 49, 64)
+     - Bench osc, project rows ``tail_current_ln`` and ``tail_current_lp`` at every corner;
+       bench current, the same rows over 8 mismatch samples at tt
    * - DR-2
      - Upconverted 1 MHz tail noise unbudgeted, about -110 dBc/Hz in LN alone
      - serious
@@ -51,7 +52,7 @@ last full run showed; figures are in the README's results table with their sourc
    * - DR-7
      - Knee taken with self-heating; LN headroom near zero at ss_cold
      - serious
-     - Knee from an isothermal replica at the operating temperature; Nx = 10; steps inward only
+     - Knee from an isothermal replica at the operating temperature; Nx = 10 (ten Nx = 1 devices since design note 64); steps inward only
      - Bench headroom, row ``tail_headroom`` at ss_cold
    * - DR-8
      - Broken runs could pass (missing values, stale folders)
@@ -75,7 +76,8 @@ last full run showed; figures are in the README's results table with their sourc
    * - DR-11
      - CI time budget did not close (about 100 transients a corner)
      - moderate
-     - Fewer runs, shared transients, recorded make targets for long sweeps
+     - Fewer runs, shared transients, recorded make targets for long sweeps; the extracted
+       core's parallel fingers merged into one instance each (design note 67)
      - CI's wall time and each bench's transient count (closing notes)
    * - DR-12
      - A +-2% resonance budget could not hold over the MIM corner

@@ -583,3 +583,31 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     / 630.8; bench startup at ss_cold, t90 6.93 ns against 6.93. Not run: the other bands, LP
     at three corners, the crossings, mismatch, bench phase_noise in full, and the box as
     drawn.
+    Not drawn in this issue: signoff's Magic extraction leaves the kit's isolbox out (signoff
+    help, drawn: such devices need the project's own extraction of the cell), so the drawn
+    box needs its own extracted netlist of core, matched to the schematic, before the rows
+    can judge it.
+
+## CI time, third attempt
+
+67. **Third attempt on CI time: one instance a group of parallel fingers.** Note 60's cause is the
+    extraction's one device a finger (265 in core, 230 of them MOS). In the macro's
+    configuration the core is now Magic's netlist with each group of fingers on the same four
+    nets, with the same sizes and junction areas, written as one instance with m=N
+    (layout/reduce_pex.py, `make pex`): 46 MOS instances. The kit's MOS subcircuit passes m to
+    the PSP model as its multiplier and scales the threshold and mobility draws by
+    1/sqrt(m w l), so the circuit and its mismatch spread are those of the fingers. Bench osc at
+    tt, LN: f0 2.3644 against 2.3645 GHz, 1555.0 against 1554.3 mVppd at the tank (Magic's
+    netlist against the merged one), 31 against 16 CPU-s for one 35 ns run; bench phase_noise at
+    tt 8.6 CPU-minutes (about 19 before), K_I and Kvco within 1% at every point. signoff/core.toml
+    keeps Magic's netlist unmerged (row core_main). Two smaller cuts: bench startup's record
+    from 80 to 40 ns (t90 within 4 ps at ss_cold and two samples for 25 to 80 ns records), and
+    the tail current over mismatch samples read from bench current, which runs the same 35 ns
+    transients for the supply-current rows, so bench osc no longer runs the samples.
+    The mismatch draw changed with the netlist: see note 64.
+68. **The held-to-ground pushing run stopped at its last point (note 61), fixed.** The failure
+    moved with the stop time: at 20.6 ns five of eight runs stopped with "timestep too small"
+    at the bias block's npn13G2, at 21.3 ns none did (tt, core and tail extracted); gear stopped
+    in two of eight. The deck now stops at 21.3 ns, after its last read window (17.5 to 20.5
+    ns). `make pushing-gnd` at the five corners: 175 to 347 MHz/V (doc/records/), in the
+    datasheet in place of the schematic figure.
