@@ -31,7 +31,8 @@ vsense1 csx1 cs1 0
 hn1 nout1 0 vsense1 1
 
 * PLAIN TAIL
-* same npn13G2 geometry, emitter grounded, its own bias copy; the bisection below sets its
+* one npn13G2 Nx=10, the emitter area of the resonant tail's ten Nx=1 devices, emitter
+* grounded, its own bias copy; the bisection below sets its
 * IREF so that I_C matches the resonant tail within 1%. Ships as the product's comparison.
 iref2 vdd iref2 dc 60u ac 1
 rref2 vdd iref2 1meg

@@ -20,8 +20,8 @@ source-follower buffer drives a CML divider through AC coupling.
                   CS  <-- en_tail clamp (PMOS to VDD)
                    |
          tail: 10 x npn13G2 Nx=1 + base-emitter MIM - VB <-- bias: mirror from IREF, beta helper,
-                   | E                                     equal-drop base resistors, LN unit,
-              coil_emitter (5 nH, Q 10)                    rppd/cmim filter, VBN for the buffer
+                   | E                                     four reference units (2 in LN, 4 in LP),
+              coil_emitter (5 nH, Q 10)                    equal drops, rppd/cmim filter, VBN
                    |
                   VSS
 ```

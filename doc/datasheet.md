@@ -26,7 +26,7 @@ clock and takes mode and band changes through the tail enable.
                   CS  <-- EN_TAIL clamp                      vco_ctrl (40 MHz ref clock)
                    |                                           EN_BIAS EN_TAIL LN B1 B0
          tail: 10 x npn13G2 Nx=1 + base-emitter MIM - VB <-- bias: mirror from IREF, beta helper,
-                   | E                                     LN unit, rppd/cmim filter
+                   | E                                     four reference units, rppd/cmim filter
               coil_emitter (5 nH, Q 10)
                    |
                   VSS
