@@ -611,3 +611,10 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     in two of eight. The deck now stops at 21.3 ns, after its last read window (17.5 to 20.5
     ns). `make pushing-gnd` at the five corners: 175 to 347 MHz/V (doc/records/), in the
     datasheet in place of the schematic figure.
+69. **The bank fault's build failed once the core was merged.** The clean-clone run of cc8e520:
+    fault bank_bits_swapped's build (`make pex`) stopped, since `signoff extract` matches the
+    drawing to the schematic and refused the drawing with its bits exchanged (XBNK's
+    capacitors and switches on the other bit), and a build that fails is no catch. The slip
+    now exchanges the bits in the schematic of `core` (XBNK's B1 and B0) and in the drawing
+    alike, as a designer who swapped the bank's bit order would: the extraction matches, and
+    bench tuning at tt with the patch reads band_order 2 (row missed, 0 clean).
