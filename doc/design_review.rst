@@ -65,7 +65,7 @@ last full run showed; figures are in the README's results table with their sourc
      - moderate
      - Off-bit nodes at VDD/2, on-bit at VSS; code 00 = every switch on = lowest band
      - Bench tuning, project row ``band_order``; fault ``bank_bits_swapped`` (bits on each
-       other's pins) is caught by it
+       other's pins, in schematic and drawing alike) is caught by it
    * - DR-10
      - A five-time-constant enable count starts the tail 9 to 14% low
      - serious
