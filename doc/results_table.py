@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 SOURCE = {
-    "vco": "core, tail extracted; bias, buf schematic",
+    "vco": "core (fingers merged), tail extracted; bias, buf schematic",
     "core": "core extracted",
     "tail": "tail extracted",
 }
