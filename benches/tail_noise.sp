@@ -23,8 +23,8 @@ rref1 vdd iref1 1meg
 xb1 iref1 ln en_bias vb1 vbn1 vdd 0 bias
 xt1 cst1 e1 vb1 en_tail vdd 0 tail
 * CS and E straps from the drawing's wiring include, as top/vco.spice places them; its tank
-* side idles on VDD
-xw1 vdd vdd vdd vdd cs1 cst1 e1 el1 0 0 core_wires
+* side idles on VDD, the isolbox reverse biased
+xw1 vdd vdd vdd vdd cs1 cst1 e1 el1 0 0 vdd 0 core_wires
 xle1 el1 0 coil_emitter
 vcs1 csx1 0 0.6
 vsense1 csx1 cs1 0

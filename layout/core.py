@@ -13,6 +13,10 @@ VARACTOR = [                                   # segments of each side, nearest 
 ]
 VAR_RI = dict(w=0.5, l=95.0, b=1)              # 100 kohm at the gate
 VAR_RB = dict(w=0.5, l=100.0, b=75)            # 4 Mohm to the tap
+PW_R = dict(w=0.5, l=100.0, b=75)              # XRPW: 4 Mohm, the pair's p-well to VSS
+PW_GAP = 0.65                                  # isolbox hole beyond the pair's diffusion and poly
+PW_X = -19.5                                   # XRPW's pad side, left of the bank's MIMs
+ISO_RING = 1.05                                # isolbox NWell ring width (the PCell's default)
 LADDER = ["VVAR", "T1", "T2", "T3", "VDD"]     # rppd ladder nodes, VVAR up to VDD
 VAR_RL = dict(w=0.5, l=95.0, b=5)              # 300 kohm each
 BANK_FIXED = 19.3                              # Cf, OUTP top plate, OUTN bottom plate
@@ -363,7 +367,8 @@ def pair(d, y):
     for kind in ("D", "A", "B", "B", "A", "D"):
         if kind == "D":
             m = mos(d, "nmos", 10.0, PAIR["l"], 2, x, y, drn="bar")
-            # dummy: gate, drain and source on VSS, down to the tie row
+            GEO.setdefault("pair_dummy", (m["xs"][0], m["g"][3]))
+            # dummy: gate, drain and source on the tie row (PW)
             d.box("M1", m["xs"][0] - 0.08, m["s"][1], m["xs"][0] + 0.08, m["g"][3])
             d.box("M1", m["xs"][0] - 0.08, m["g"][1], m["g"][2], m["g"][3])
             d.box("M1", m["xs"][0] - 0.08, y - 2.4, m["xs"][-1] + 0.08, m["s"][3])
@@ -405,6 +410,48 @@ def pair(d, y):
     GEO["pair_N"] = (sum(yn) / 2, d.via((XN0 + XN1) / 2, sum(yn) / 2, "M4", "TM1", BUS_W - 1.0, 1.4))
     GEO["pair_row"] = (x0, x1, yp[1] - yp[0])
     return x0, x1, yn, yp
+
+
+def pwell(d, yv):
+    """isolbox around the pair (NWell ring on VDD) and XRPW from its p-well PW to VSS, turned
+    on its side left of the ring, over an n-well joined to the ring; returns the VSS pad's x and
+    the ring's right contact line."""
+    hole = pya.Region()
+    for name in ("Activ", "GatPoly", "pSD"):
+        hole += pya.Region(d.cell.begin_shapes_rec(li(name)))
+    hb = hole.bbox().to_dtype(ly.dbu)
+    hx0, hy0 = snap(hb.left - PW_GAP), snap(hb.bottom - PW_GAP)
+    hx1, hy1 = snap(hb.right + PW_GAP), snap(hb.top + PW_GAP)
+    ww = ISO_RING
+    bl, bw = hx1 - hx0 + 2 * ww, hy1 - hy0 + 2 * ww      # outer size: the model's l and w
+    c = pcell("isolbox", l="%gu" % bl, w="%gu" % bw, cont_ring="O")
+    d.place(c, hx0, hy0)
+    GEO["isolbox"] = (bl, bw, (hy0 + hy1) / 2)
+    # XRPW: pads on its right side, VSS below, PW above
+    c = pcell("rppd", w="%gu" % PW_R["w"], l="%gu" % PW_R["l"], b=PW_R["b"])
+    pads = sorted(p.bbox().center().x * ly.dbu for p in pya.Region(c.begin_shapes_rec(li("M1"))).each())
+    pady = [p.bbox().center().y * ly.dbu for p in pya.Region(c.begin_shapes_rec(li("M1"))).each()][0]
+    bb = c.dbbox()
+    X = PW_X + bb.bottom                               # rotated: local y becomes -x
+    Y = yv - pads[0]
+    d.place(c, X, Y, rot=90)
+    xp = X - pady
+    ylo, yhi = Y + pads[0], Y + pads[-1]
+    d.box("NWell", X - bb.top - 1.5, Y + bb.left - 1.5, PW_X + 1.5, Y + bb.right + 1.5)
+    # joined to the ring by a strip under 3 um, which the kit's deck gives no nBuLay (NBL.b)
+    d.box("NWell", PW_X + 1.0, hy0 - ww, hx0 - ww + 0.5, hy0 - ww + 2.0)
+    d.label("M1", "VSS", xp, ylo)
+    d.via(xp, ylo, "M1", "M2", 0.2, 0.6)
+    # PW: upper pad down and across to the left dummy's strip, which sits on the tie row
+    xd, yg = GEO["pair_dummy"]
+    ypw = hy1 - 0.3
+    d.via(xp, yhi, "M1", "M2", 0.2, 0.6)
+    d.box("M2", xp - 0.15, ypw - 0.15, xp + 0.15, yhi)
+    d.box("M2", xp - 0.15, ypw - 0.15, xd + 0.15, ypw + 0.15)
+    d.box("M1", xd - 0.08, yg - 0.1, xd + 0.08, ypw + 0.15)
+    d.via(xd, ypw, "M1", "M2", 0.2, 0.29)
+    d.label("M1", "PW", xp, yhi)
+    return xp - 0.3, hx1 + 0.54
 
 
 def bank_bit(d, b, y0, xr):
@@ -644,9 +691,9 @@ def draw_core():
     x0, x1, yn, ypl = pair(d, yp)
     d.box("M3", x0, 0.0, x1, 2.0)
     d.label("M3", "CS", XC, 1.0)
-    # tie row under the pair, Metal2 VSS strap along it
+    # tie row under the pair, on its isolated p-well PW
     tap(d, "ptap1", x0, yp - 2.6, x1 - x0, 1.0)
-    d.label("M1", "VSS", x0 + 0.5, yp - 2.1)
+    xvss, xring = pwell(d, yp - 2.1)
     # BANK
     xr = 58.0
     rails = []
@@ -688,11 +735,14 @@ def draw_core():
         d.box("M2", xe - 0.5, yvd - 0.3, xd_ + 0.3, yvd + 0.3)
         d.via(xd_, yvd, "M2", "M3", 0.6, 0.6)
     d.box("M3", xs_ - 0.3, yp - 2.4, xs_ + 0.3, rails[-1][1] + 0.3)
-    d.box("M2", x0, yp - 2.4, xs_ + 0.3, yp - 1.8)
+    d.box("M2", xvss, yp - 2.4, xs_ + 0.3, yp - 1.8)          # over the tie row, not to it
     d.via(xs_, yp - 2.1, "M2", "M3", 0.6, 0.6)
-    for i in range(6):
-        d.via(x0 + 1.0 + i * (x1 - x0 - 2.0) / 5, yp - 2.1, "M1", "M2", 0.6, 0.6)
-    d.box("M3", xd_ - 0.3, rails[0][2] - 0.3, xd_ + 0.3, ytop - 1.0)
+    # isolbox ring to the VDD trunk
+    yr = GEO["isolbox"][2]
+    d.via(xring, yr, "M1", "M2", 0.2, 0.6)
+    d.box("M2", xring - 0.15, yr - 0.3, xd_ + 0.3, yr + 0.3)
+    d.via(xd_, yr, "M2", "M3", 0.6, 0.6)
+    d.box("M3", xd_ - 0.3, yr - 0.3, xd_ + 0.3, ytop - 1.0)
     d.box("M3", var["taps"][0][0] - 0.3, ytop - 1.6, xd_ + 0.3, ytop - 1.0)
     for tx, ty in var["taps"]:
         d.via(tx, ty, "M1", "M3", 2.0, 0.6)
@@ -786,7 +836,7 @@ def write_parasitics(path):
             "* Estimate: the varactor n-wells (VTUNE) to the substrate, %.0f um2 and %.0f um of edge at"
             % (area, perim),
             "* zero bias (the extraction holds no n-well junction).",
-            ".subckt core_wires OUTP_C OUTN_C OUTP OUTN CS CS_T E E_L VTUNE VSS",
+            ".subckt core_wires OUTP_C OUTN_C OUTP OUTN CS CS_T E E_L VTUNE PW VDD VSS",
             "RBP OUTP_C nbp %.4f" % vals["P"][0],
             "LBP nbp OUTP %.2fp" % (vals["P"][1] * 1e12),
             "RBN OUTN_C nbn %.4f" % vals["N"][0],
@@ -794,6 +844,8 @@ def write_parasitics(path):
             "RCS CS CS_T %.4f" % rcs,
             "RE E E_L %.4f" % re_,
             "CNW VTUNE VSS %.1ff" % (cnw * 1e15),
+            "* The pair's isolbox as drawn (outer size, ring %.2f um): PW to the NWell ring to the substrate." % ISO_RING,
+            "XISO PW VDD VSS isolbox l=%.2fu w=%.2fu" % GEO["isolbox"][:2],
             ".ends core_wires", ""]
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as f:

@@ -5,9 +5,10 @@
 
 .subckt vco VDD VSS VTUNE VVAR IREF EN_BIAS EN_TAIL LN B1 B0 DIVP DIVN
 XL   OUTP_C OUTN_C VDD coil_tank
-* tank bus R and L, CS and E straps, varactor n-well junction (generated from the drawing)
-XW   OUTP_C OUTN_C OUTP OUTN CS CS_T E E_L VTUNE VSS core_wires
-XCORE OUTP OUTN CS VTUNE VVAR B1 B0 VDD VSS core
+* tank bus R and L, CS and E straps, varactor n-well junction, the pair's isolbox (generated
+* from the drawing)
+XW   OUTP_C OUTN_C OUTP OUTN CS CS_T E E_L VTUNE PW VDD VSS core_wires
+XCORE OUTP OUTN CS VTUNE VVAR B1 B0 VDD VSS PW core
 XT   CS_T E VB EN_TAIL VDD VSS tail
 XLE  E_L VSS coil_emitter
 XBI  IREF LN EN_BIAS VB VBN VDD VSS bias

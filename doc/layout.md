@@ -15,7 +15,10 @@ the two bank bits to the pair. Beside each Cc column sit its PMOS varactors (one
 VTUNE), then R_i and R_b of each segment over an n-well tied to VDD; the tap ladder lies between
 the two Cc columns over its own VDD well. The pair is a row of end dummy, A, B, B, A, end dummy
 (A = XM1, B = XM2, each half 20 fingers of 5 um) over a contacted tie row; its sources go down
-to the CS edge, where `tail` abuts with its CS bus at the same x.
+to the CS edge, where `tail` abuts with its CS bus at the same x. The pair, its dummies and the
+tie row sit in the kit's isolbox (52.1 x 11.59 um outside, NWell ring on VDD): the tie row ties
+the isolated p-well PW, which XRPW (4 Mohm, on its side left of the ring, over an n-well joined
+to the ring) takes to VSS (design note 69).
 
 | Port | core | tail |
 |---|---|---|
@@ -24,13 +27,15 @@ to the CS edge, where `tail` abuts with its CS bus at the same x.
 | E | | Metal5 (MIM bottom plate) |
 | VB | | TopMetal1 (MIM top plate) |
 | VTUNE, VVAR, B1, B0, EN | Metal1 | Metal1 (EN) |
+| PW | Metal1 (XRPW's pad) | |
 | VDD, VSS | Metal1 | Metal1 |
 
 `top/core_parasitics.spice` is written by the same script from the drawn geometry (`make parasitics`
 renews it; signoff's rebuilt check holds the committed copy to a fresh build): the tank bus's
 series R and partial inductance per side (sheet and via resistance, each device group's share of
 the tank current), the CS and E strap resistance, and the varactor n-wells' junction to VSS (an
-estimate at zero bias; the extraction holds none). `top/vco.spice` places them between the coil's
+estimate at zero bias; the extraction holds none), and the pair's isolbox with the drawn box's l
+and w, which Magic does not extract. `top/vco.spice` places them between the coil's
 ports and the core.
 
 | Check | core | tail | Source |
