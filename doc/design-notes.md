@@ -588,38 +588,45 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     box needs its own extracted netlist of core, matched to the schematic, before the rows
     can judge it.
 
-69. **Note 66's isolated p-well, drawn.** `xcp` takes its bodies on a node PW, which XRPW
-    (rppd, w 0.5 um, l 100 um, b 75, 3.93 Mohm as drawn, bulk on VDD) ties to VSS; PW is a port
-    of xcp and core. In the drawing (layout/core.py) the kit's isolbox PCell (nBuLay under the p-well, a
-    1.05 um NWell ring with its contact ring) encloses the pair, its dummies and its tie row,
+69. **Note 66's isolated p-well, drawn.** `xcp` takes its bodies on a node PW, which XRPW (rppd,
+    w 0.5 um, l 100 um, b 75, 3.93 Mohm as drawn, bulk on VDD) ties to VSS; PW is a port of xcp
+    and core. In the drawing (layout/core.py) the kit's isolbox PCell (nBuLay under the p-well,
+    a 1.05 um NWell ring with its contact ring) encloses the pair, its dummies and its tie row,
     0.65 um beyond their diffusion and poly: 52.1 x 11.59 um outside. The tie row now ties PW;
     the left dummy's strip carries PW out on Metal2 to XRPW, which lies on its side left of the
     ring over an n-well joined to the ring by a strip under 3 um tall (a taller one gets the
     deck's generated nBuLay and breaks NBL.b), so its bulk and the ring are one VDD net, wired
-    on Metal2 to the VDD trunk. The VSS strap runs over the tie row without touching it.
-    Magic's extraction gives PW as its own net (the bodies of the pair's 80 fingers and the
-    dummies' 4, and XRPW's end) and matches, but it holds no isolbox, and signoff takes no schematic with
-    one without an own extracted netlist, whose base (Magic's netlist) it then doesn't write.
-    So the isolbox, like the varactor wells' junction, sits in the generated wiring include
+    on Metal2 to the VDD trunk. The VSS strap runs over the tie row without touching it. Magic's
+    extraction gives PW as its own net (the bodies of the pair's 80 fingers and the dummies' 4,
+    and XRPW's end) and matches, but it holds no isolbox, and signoff takes no schematic with
+    one without an own extracted netlist, whose base (Magic's netlist) it then doesn't write. So
+    the isolbox, like the varactor wells' junction, sits in the generated wiring include
     (core_wires: XISO PW VDD VSS isolbox with the drawn l and w), which the rebuilt check holds
-    to the drawing (pending row core:lvs:isolbox). Kit's DRC deck clean, LU.b 8.2 um
+    to the drawing (pending row core:lvs:isolbox). The kit's DRC deck passes; LU.b 8.2 um
     (layout/rules.py). Runs, core and tail extracted, this revision (bench, corner):
 
     | Bench | Corner | Figure | Before (note 66 or the row's run) |
     |---|---|---|---|
     | pushing | tt | fast LN band 11: 14.3 / 14.6 MHz/V (Vtune 0.2 / 0.6 V); LP band 11: 10.9 / 11.4; DC LN band 11 5.7 / 8.4 | 31.2 (fast, LN) |
+    | pushing | ff_hot | fast LN band 11: 13.1 / 12.4; LP band 11: 11.2 / 10.8; row figure 13.1 | 31.2 |
+    | pushing | ss_cold_highv | fast LN band 11: 13.9 / 14.4; LP band 11: 10.8 / 12.5; row figure 14.4 | 30.7 |
+    | pushing | ff_hot_lowv | fast LN band 11: 6.0 / 7.5; LP band 11: 7.7 / 9.1; row figure 11.9 (DC, LP band 11) | 25.3 |
+    | pushing | ss_cold | fast LN band 11: 6.1 / 8.5; LP band 11: 7.3 / 12.1; row figure 12.1 | 22.2 |
     | osc | tt | f0 LN 2.3644 GHz, tank 1556.4 mVppd, divider 1197.9 / 632.0 mVppd (LN / LP), tail 2.976 / 1.496 mA | 1196.9 / 630.8 mVppd |
     | startup | ss_cold | t90 6.94 ns, 6.81 to 6.94 over the mismatch samples | 6.93 ns |
     | headroom | ss_cold | margin 337 mV (LN), 442 (LP) | 335, 441 |
     | tuning | ss_cold_highv | bottom 2.2797 GHz, top 2.7845, overlap 57 MHz, band order clean | |
     | tuning | ff_hot_lowv | bottom 2.0882 GHz, top 2.5934, overlap 50 MHz, band order clean | |
     | phase_noise | tt | LN -116.9 dBc/Hz worst, LP -116.4; Kvco peak 330 MHz/V; K_I -49.8 GHz/A | K_I -50.1 (note 66) |
-    | spur | tt | -58.2 dBc, the model's fast pushing LN band 11 9.6 MHz/V | -49.7 dBc |
+    | spur | tt, ff_hot, ss_cold_highv | -58.2, -59.1, -58.2 dBc (the model's fast pushing LN band 11: 9.6, 8.7, 9.7 MHz/V) | -49.7, -49.8, -49.9 dBc |
+    | spur | ff_hot_lowv, ss_cold | -62.5, -60.7 dBc (5.9, 7.2 MHz/V) | -50.4, -51.4 dBc |
 
-    The drawn box gives the trial's figures: the fast pushing meets the 23 MHz/V budget at tt in
-    every band and mode, and f0, swing, tail current, start-up and headroom move by under 0.2%.
-    Not run on the drawn box: pushing and spur at the other four corners, phase noise away from
-    tt, the crossings and mismatch beyond start-up's samples.
+    The drawn box gives the trial's figures: the fast pushing meets the 23 MHz/V budget (DR-17)
+    at all five corners in every band and mode, 14.6 MHz/V worst (tt, LN band 11, Vtune 0.6 V),
+    so its pending row is closed; the stretch row supply_spur now holds at all five corners (its
+    pending row is closed too), and f0, swing, tail current, start-up and headroom move by under
+    0.2%. Not run on the drawn box: phase noise away from tt, the crossings, and mismatch beyond
+    start-up's samples.
 
 ## CI time, third attempt
 
