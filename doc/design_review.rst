@@ -112,13 +112,15 @@ last full run showed; figures are in the README's results table with their sourc
    * - DR-17
      - An edged 20 mVpp ripple needs <= 23.6 MHz/V at 50 MHz, not 30
      - minor
-     - Budget <= 23 MHz/V at 50 MHz; missed in band 11 (up to 29.4), listed
+     - Budget <= 23 MHz/V at 50 MHz; the pair in the kit's isolbox, its p-well on VSS through
+       4 Mohm, so its body follows VDD above about 100 kHz (design notes 66, 69)
      - Bench pushing (fast read 3 to 6 ns after a step stands in for 50 MHz); bench spur on
        the model fitted at each corner (stretch row ``supply_spur``)
    * - DR-18
      - |K_I| <= 25 GHz/A misses the -120 dBc/Hz line
      - minor
-     - Budget |K_I| <= 20 GHz/A; missed (50 to 65 GHz/A, the pair's own AM-to-FM), listed
+     - Budget |K_I| <= 20 GHz/A; missed (about 50 to 54 GHz/A), three attempts (design notes
+       42, 65, 66), listed
      - Bench phase_noise, project row ``current_pushing``
    * - DR-19
      - Varactor n-well junction in neither model nor extraction

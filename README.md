@@ -15,7 +15,7 @@ source-follower buffer drives a CML divider through AC coupling.
    OUTP -+-----+-----+-----+- OUTN --> buf (NMOS followers, MIM-coupled) --> DIVP/DIVN --> CML divider
          | varactor  cbank |
          |  (Cc, Rb) (2-bit)      VTUNE  VVAR   B1 B0 (00 = lowest band)
-        xcp: cross-coupled sg13_lv NMOS pair
+        xcp: cross-coupled sg13_lv NMOS pair in an isolbox, p-well to VSS through 4 Mohm
                    |
                   CS  <-- en_tail clamp (PMOS to VDD)
                    |

@@ -21,7 +21,7 @@ clock and takes mode and band changes through the tail enable.
    OUTP -+-----+-----+-----+- OUTN --> buf (NMOS followers, MIM-coupled) --> DIVP/DIVN --> CML /2
          | varactor  cbank |
          | 3 segments 2-bit|          VTUNE  VVAR (both referred to VDD)   B1 B0
-        xcp: cross-coupled NMOS pair (common centroid)
+        xcp: cross-coupled NMOS pair (common centroid) in an isolated p-well
                    |
                   CS  <-- EN_TAIL clamp                      vco_ctrl (40 MHz ref clock)
                    |                                           EN_BIAS EN_TAIL LN B1 B0
