@@ -658,3 +658,10 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     now exchanges the bits in the schematic of `core` (XBNK's B1 and B0) and in the drawing
     alike, as a designer who swapped the bank's bit order would: the extraction matches, and
     bench tuning at tt with the patch reads band_order 2 (row missed, 0 clean).
+71. **The tie fault's build failed once the pair had its own p-well.** The clean-clone run of
+    0602669: fault pair_tie_dropped's build (`make pex`) stopped, since with the pair's tie row
+    gone its isolated p-well has no tie and the extraction's match refuses the drawing (ports
+    VDD and PW shorted), and a build that fails is no catch. The fault is a drawing slip for
+    the layout rules, which read only the GDS: it is built with `make gds` again, as before
+    the merged netlist, and row layout_rule_lub sees it; the match's refusal is a second
+    catch that signoff's fault check does not count.
