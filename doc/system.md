@@ -56,21 +56,23 @@ at the second en_tail (timestep too small).
 | signoff sim, core and tail extracted | tt | 6.1 min | LP 629.1, LN 1192.1 mVppd |
 | signoff sim, core and tail extracted | ss_cold | 6.8 min | LP 621.6, LN 1183.2 mVppd |
 | clean-clone CI, five corners (ddb169a) | all | about 32 min of run time in all | row met |
-| clean-clone CI, five corners, core fingers merged (534c638) | all | about 16 min of run time in all | row met, below |
+| clean-clone CI, five corners, core fingers merged (534c638) | all | about 16 min of run time in all | row met |
+| clean-clone CI, five corners, the pair in its isolated p-well (fd1470e) | all | about 18 min of run time in all | row met, below |
 
 ## Figures
 
-Clean-clone CI, revision 534c638, core and tail extracted (the core's parallel fingers merged,
+Clean-clone CI, revision fd1470e, core and tail extracted (the core's parallel fingers merged,
 design note 67), bias and buffer schematic, the split tail and four reference units (design
-note 64); swing at the divider input (mVppd) where the divider toggles at f0/2.
+note 64), the pair in its isolated p-well (design note 69); swing at the divider input (mVppd)
+where the divider toggles at f0/2.
 
 | Corner | LP | LN |
 |---|---|---|
-| tt | 631.7 | 1195.5 |
-| ss_cold | 624.7 | 1187.9 |
-| ff_hot | 624.3 | 1160.4 |
-| ff_hot_lowv | 535.3 | 1039.9 |
-| ss_cold_highv | 725.8 | 1332.0 |
+| tt | 630.4 | 1195.4 |
+| ss_cold | 623.1 | 1186.7 |
+| ff_hot | 623.5 | 1161.1 |
+| ff_hot_lowv | 534.7 | 1040.2 |
+| ss_cold_highv | 723.5 | 1331.5 |
 
 Row main_with_logic (at least 400 mVppd) is met at every corner; the same swings as bench osc
 within 1% where both ran.
