@@ -583,10 +583,9 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     / 630.8; bench startup at ss_cold, t90 6.93 ns against 6.93. Not run: the other bands, LP
     at three corners, the crossings, mismatch, bench phase_noise in full, and the box as
     drawn.
-    Not drawn in this issue: signoff's Magic extraction leaves the kit's isolbox out (signoff
-    help, drawn: such devices need the project's own extraction of the cell), so the drawn
-    box needs its own extracted netlist of core, matched to the schematic, before the rows
-    can judge it.
+    signoff's Magic extraction leaves the kit's isolbox out (signoff help, drawn: such devices
+    need the project's own extraction of the cell); note 69 draws the box and carries its
+    junction in the generated wiring include.
 
 69. **Note 66's isolated p-well, drawn.** `xcp` takes its bodies on a node PW, which XRPW (rppd,
     w 0.5 um, l 100 um, b 75, 3.93 Mohm as drawn, bulk on VDD) ties to VSS; PW is a port of xcp
