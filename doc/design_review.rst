@@ -78,7 +78,8 @@ last full run showed; figures are in the README's results table with their sourc
      - moderate
      - Fewer runs, shared transients, recorded make targets for long sweeps; the extracted
        core's parallel fingers merged into one instance each (design note 67)
-     - CI's wall time and each bench's transient count (closing notes)
+     - CI's wall time and each bench's transient count (closing notes): 1650 s and
+       167 CPU-minutes with the faults, clean clone of fd1470e (design note 67)
    * - DR-12
      - A +-2% resonance budget could not hold over the MIM corner
      - moderate
@@ -108,7 +109,7 @@ last full run showed; figures are in the README's results table with their sourc
      - serious
      - Charge-balanced starts, short windows, Vtune ends and middle in CI, full sweep as a make
        target
-     - CI's wall time and per-bench CPU time (closing notes)
+     - CI's wall time and per-bench CPU time (closing notes; design note 67)
    * - DR-17
      - An edged 20 mVpp ripple needs <= 23.6 MHz/V at 50 MHz, not 30
      - minor
