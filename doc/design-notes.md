@@ -646,7 +646,7 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     The mismatch draw changed with the netlist: see note 64. Result: the clean-clone .ci/run of fd1470e
     (the split tail and the isolated p-well in) took 1650 s on 8 cores and 167 CPU-minutes
     (user time) with the four faults, within the 30 minutes and 180 CPU-minutes; run-folder
-    time by bench: phase_noise 60, pushing 32, system 18, model 16, tuning 12 minutes, the
+    time by bench: phase_noise 58, pushing 31, model 16, system 15, tuning 10 minutes, the
     rest under 6 each. A 2-core machine needs about 90 minutes.
 68. **The held-to-ground pushing run stopped at its last point (note 61), fixed.** The failure
     moved with the stop time: at 20.6 ns five of eight runs stopped with "timestep too small"
