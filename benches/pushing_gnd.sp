@@ -27,7 +27,7 @@ foreach lnv 1 0
       alterparam b0=$b0v
       reset
       * stop at 21.3 ns: at 20.6 and 21.0 ns most runs ended with "timestep too small" at the
-      * bias block's npn13G2 on their last time point (design note 61; gear too, in 2 of 8)
+      * bias block's npn13G2 on their last time point (design notes 61, 68; gear too, in 2 of 8)
       tran 2p 21.3n 11n 8p
       let runs = runs + 1
       wrdata push-g-{$lnv}-{$b1v}{$b0v}-0.6.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd)
