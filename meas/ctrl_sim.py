@@ -11,6 +11,7 @@ from meas.wave import MeasError, frequency, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VVP = os.path.join(ROOT, "build", "rtl", "vco_ctrl.vvp")
+VVP_LOCAL = "vco_ctrl.vvp"
 OSDI = os.path.join(ROOT, "build", "model", "vco.osdi")
 DECK = os.path.join(ROOT, "benches", "ctrl_sim.sp")
 RESET_TB = os.path.join(ROOT, "benches", "ctrl_reset_tb.sv")
@@ -252,6 +253,14 @@ def spiceinit(run):
         fh.write(text)
 
 
+def cosim_fault(log):
+    """The first line of an ngspice log telling that d_cosim ran without its logic."""
+    for line in log.splitlines():
+        if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line:
+            return line.strip()
+    return None
+
+
 def cosim(run):
     """Writes and runs the d_cosim deck; returns its table."""
     header = os.environ.get("SIGNOFF_HEADER", "")
@@ -263,7 +272,11 @@ def cosim(run):
             raise MeasError(f"{path or 'SIGNOFF_HEADER'} is missing ({what})")
     with open(DECK) as fh:
         deck = fh.read()
-    for key, val in (("HEADER", header), ("STDCELLS", os.path.join(pdk, STDCELLS)), ("VVP", VVP)):
+    # ngspice lowercases sim_args, so an absolute path with capitals (mktemp's folders)
+    # names no file; the .vvp is copied beside the deck under a lowercase name.
+    shutil.copy(VVP, os.path.join(run, VVP_LOCAL))
+    for key, val in (("HEADER", header), ("STDCELLS", os.path.join(pdk, STDCELLS)),
+                     ("VVP", VVP_LOCAL)):
         deck = deck.replace(f"@{key}@", val)
     spiceinit(run)
     with open(os.path.join(run, "ctrl_sim.sp"), "w") as fh:
@@ -276,6 +289,10 @@ def cosim(run):
                               stderr=subprocess.STDOUT, timeout=540)
     if proc.returncode != 0:
         raise MeasError(f"ngspice exited {proc.returncode} (ctrl_sim.log)")
+    with open(os.path.join(run, "ctrl_sim.log")) as fh:
+        fault = cosim_fault(fh.read())
+    if fault:
+        raise MeasError(f"d_cosim did not load the logic: {fault} (ctrl_sim.log)")
     return read_table(table, required=["v(clk)", "v(outp)", "v(outn)"]
                       + [f"v({p})" for p in PINS]
                       + [f"v({r})" for r in ("rst_n", "en", "ln_req", "br1", "br0")])

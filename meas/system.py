@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from meas import values
+from meas.ctrl_sim import cosim_fault
 from meas.wave import MeasError, frequency, read_table, swing_ppd
 
 DECK = "benches/system.sp"
@@ -55,7 +56,10 @@ def write_deck(root, run):
     stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
     body = inline(DECK, root)
     title, rest = body.split("\n", 1)
-    rest = rest.replace("@VVP@", vvp).replace("@TMAX@", TMAX)
+    # ngspice lowercases sim_args, so an absolute path with capitals (mktemp's folders)
+    # names no file; the .vvp is copied beside the deck under a lowercase name.
+    shutil.copy(vvp, os.path.join(run, os.path.basename(VVP)))
+    rest = rest.replace("@VVP@", os.path.basename(VVP)).replace("@TMAX@", TMAX)
     deck = "\n".join([title,
                       f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -72,6 +76,10 @@ def run_ngspice(run):
                              stderr=subprocess.STDOUT, env=env)
     if rc != 0:
         raise BenchError(f"ngspice exited with {rc} (run.log)")
+    with open(os.path.join(run, "run.log")) as fh:
+        fault = cosim_fault(fh.read())
+    if fault:
+        raise BenchError(f"d_cosim did not load the logic: {fault} (run.log)")
 
 
 def edges(t, v, level):

@@ -1,6 +1,7 @@
 """Bench system's measurement: the read windows from the logic's pins, the swing where the
 divider toggles at f0/2, and a run that must fail (missing .vvp, wrong sequence, garbled table)."""
 import math
+import re
 
 import numpy as np
 import pytest
@@ -120,3 +121,30 @@ def test_missing_vvp_fails_before_ngspice(tmp_path, monkeypatch):
 def system_root():
     from conftest import ROOT
     return ROOT
+
+
+def test_cosim_without_its_logic_is_told():
+    log = ("/tmp/tmp.0abc/main/build/rtl/system_cosim.vvp: Unable to open input file.\n"
+           "Instance: adut   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n")
+    assert "Unable to open" in system.cosim_fault(log)
+    assert system.cosim_fault("Circuit: system\nNo. of Data Rows : 10\n") is None
+
+
+def test_vvp_is_named_in_lowercase_beside_the_deck(tmp_path, monkeypatch):
+    # ngspice lowercases sim_args: a folder with capitals must not reach the deck
+    run = tmp_path / "Run" / "spec" / "system" / "TT"
+    run.mkdir(parents=True)
+    (tmp_path / "Run" / "spice").mkdir()
+    (tmp_path / "Run" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    vvp = tmp_path / "Rtl" / "system_cosim.vvp"
+    vvp.parent.mkdir()
+    vvp.write_text("#! vvp\n")
+    monkeypatch.setattr(system, "VVP", str(vvp))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    system.write_deck(str(system_root()), str(run))
+    deck = (run / "run.sp").read_text()
+    args = re.findall(r'sim_args=\["([^"]*)"\]', deck)
+    assert args == ["system_cosim.vvp"]
+    assert (run / "system_cosim.vvp").read_text() == "#! vvp\n"
