@@ -668,3 +668,17 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     the layout rules, which read only the GDS: it is built with `make gds` again, as before
     the merged netlist, and row layout_rule_lub sees it; the match's refusal is a second
     catch that signoff's fault check does not count.
+
+## The logic benches on a clean clone
+
+72. **d_cosim found no logic when the clone's path had capitals.** The final clean-clone
+    run of 7ec7dd5 (clone under a `mktemp -d` folder, /tmp/tmp.0OTYVEnJqt) failed rows
+    ctrl_bench (en_bias never rose) and main_with_logic (en_tail never moved), while the run
+    of fd1470e (clone under /work/ci-run7) met both. Cause: ngspice lowercases the netlist,
+    `sim_args` included, so Icarus was asked for /tmp/tmp.0otyvenjqt/.../vco_ctrl.vvp, which
+    does not exist; ngspice only printed "Unable to open input file" and ran on with a
+    co-simulator of 0 inputs and 0 outputs. Fix: benches ctrl_sim and system copy the .vvp
+    into their run folder and name it there in lowercase, and a log with either message
+    fails the bench. Both benches, run by `signoff sim` from a clone under /tmp/CapTest: ctrl_sim
+    39 checks, 0 failures; system at tt 630.4 / 1195.4 mVppd (LP / LN), as in the run of
+    fd1470e.
