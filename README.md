@@ -62,7 +62,8 @@ stands in `signoff/pending`, with its reason; CI prints that list.
 ## Results
 
 Figures from `signoff run` of `signoff/vco.toml`, `signoff/core.toml` and `signoff/tail.toml` in
-`.ci/run` on a clean clone (revision fd1470e; only documents changed after it). `core` and `tail`
+`.ci/run` on a clean clone (revision fd1470e; the clean-clone run of 83731e4, after the logic
+benches' fix of design note 72, read the same table). `core` and `tail`
 are drawn and extracted (capacitance, plus the generated wiring include) in every bench; bias and
 buffer are schematics. In `signoff/vco.toml` the core is Magic's netlist with each group of
 parallel fingers as one instance with m=N (`make pex`, `layout/reduce_pex.py`); `signoff/core.toml`

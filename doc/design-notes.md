@@ -681,4 +681,5 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     into their run folder and name it there in lowercase, and a log with either message
     fails the bench. Both benches, run by `signoff sim` from a clone under /tmp/CapTest: ctrl_sim
     39 checks, 0 failures; system at tt 630.4 / 1195.4 mVppd (LP / LN), as in the run of
-    fd1470e.
+    fd1470e. The whole .ci/run of 83731e4 on a clone under /tmp/tmp.NtpqA5kIiH passed: faults
+    4 of 4, every figure as in the run of fd1470e, 1610 s and 159 CPU-minutes (user).
