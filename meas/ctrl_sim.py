@@ -7,11 +7,11 @@ import sys
 
 import numpy as np
 
+from meas.cosim import cosim_fault, stage_vvp
 from meas.wave import MeasError, frequency, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VVP = os.path.join(ROOT, "build", "rtl", "vco_ctrl.vvp")
-VVP_LOCAL = "vco_ctrl.vvp"
 OSDI = os.path.join(ROOT, "build", "model", "vco.osdi")
 DECK = os.path.join(ROOT, "benches", "ctrl_sim.sp")
 RESET_TB = os.path.join(ROOT, "benches", "ctrl_reset_tb.sv")
@@ -253,14 +253,6 @@ def spiceinit(run):
         fh.write(text)
 
 
-def cosim_fault(log):
-    """The first line of an ngspice log telling that d_cosim ran without its logic."""
-    for line in log.splitlines():
-        if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line:
-            return line.strip()
-    return None
-
-
 def cosim(run):
     """Writes and runs the d_cosim deck; returns its table."""
     header = os.environ.get("SIGNOFF_HEADER", "")
@@ -272,11 +264,8 @@ def cosim(run):
             raise MeasError(f"{path or 'SIGNOFF_HEADER'} is missing ({what})")
     with open(DECK) as fh:
         deck = fh.read()
-    # ngspice lowercases sim_args, so an absolute path with capitals (mktemp's folders)
-    # names no file; the .vvp is copied beside the deck under a lowercase name.
-    shutil.copy(VVP, os.path.join(run, VVP_LOCAL))
     for key, val in (("HEADER", header), ("STDCELLS", os.path.join(pdk, STDCELLS)),
-                     ("VVP", VVP_LOCAL)):
+                     ("VVP", stage_vvp(VVP, run))):
         deck = deck.replace(f"@{key}@", val)
     spiceinit(run)
     with open(os.path.join(run, "ctrl_sim.sp"), "w") as fh:

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from meas import values
-from meas.post_osc import MODES, RE, T0, T1   # the same 35 ns runs as bench osc
+from meas.post_osc import MODES, RE, T0, T1, tail_ma   # the same 35 ns runs as bench osc
 from meas.wave import MeasError, cycle_frequency, read_table
 
 
@@ -25,8 +25,7 @@ def main():
             ts, i = t[sel], d["i(vdd)"][sel]
             avg = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(ts)) / (ts[-1] - ts[0])
             values.collect(got, (f"idd_{mode}_ma",), abs(float(avg)) * 1e3)
-            window = (t >= T0) & (t <= T1)
-            values.collect(got, (f"itail_{mode}_ma",), abs(float(d[RE][window].mean())) * 1e3)
+            values.collect(got, (f"itail_{mode}_ma",), tail_ma(d))
         except MeasError as err:
             print(f"post_current: {mode}: {err}", file=sys.stderr)
     keys = [(f"{q}_{m}_ma",) for q in ("idd", "itail") for m in MODES.values()]

@@ -10,6 +10,12 @@ MODES = {"1": "ln", "0": "lp"}
 RE = "l.xh.xdut.xle.le#branch"   # emitter current, within 0.4% of the collector's at beta >= 270
 
 
+def tail_ma(d):
+    """Tail current over the settled window (mA), from the emitter coil's branch."""
+    sel = (d["time"] >= T0) & (d["time"] <= T1)
+    return float(abs(d[RE][sel].mean())) * 1e3
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     got = {}
@@ -21,11 +27,9 @@ def main():
             t = d["time"]
             f0 = frequency(t, d["v(xh.xdut.outp)"] - d["v(xh.xdut.outn)"], T0, T1)
             fq = frequency(t, d["v(qp)"] - d["v(qn)"], T0, T1)
-            sel = (t >= T0) & (t <= T1)
-            itail = float(abs(d[RE][sel].mean()))
             values.emit(f"f0_{mode}_ghz", f0 / 1e9)
             values.emit(f"fdiv_{mode}_ghz", fq / 1e9)
-            values.collect(got, (f"itail_{mode}_ma",), itail * 1e3)
+            values.collect(got, (f"itail_{mode}_ma",), tail_ma(d))
             if abs(fq / (f0 / 2) - 1) > 0.01:
                 print(f"post_osc: {mode}: the divider runs at {fq / 1e9:.4f} GHz, not f0/2 = "
                       f"{f0 / 2e9:.4f} GHz; no swing value", file=sys.stderr)

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from meas import values
-from meas.ctrl_sim import cosim_fault
+from meas.cosim import cosim_fault, stage_vvp
 from meas.wave import MeasError, frequency, read_table, swing_ppd
 
 DECK = "benches/system.sp"
@@ -56,10 +56,7 @@ def write_deck(root, run):
     stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
     body = inline(DECK, root)
     title, rest = body.split("\n", 1)
-    # ngspice lowercases sim_args, so an absolute path with capitals (mktemp's folders)
-    # names no file; the .vvp is copied beside the deck under a lowercase name.
-    shutil.copy(vvp, os.path.join(run, os.path.basename(VVP)))
-    rest = rest.replace("@VVP@", os.path.basename(VVP)).replace("@TMAX@", TMAX)
+    rest = rest.replace("@VVP@", stage_vvp(vvp, run)).replace("@TMAX@", TMAX)
     deck = "\n".join([title,
                       f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}",
