@@ -429,8 +429,10 @@ def pwell(d, yv):
     GEO["isolbox"] = (bl, bw, (hy0 + hy1) / 2)
     # XRPW: pads on its right side, VSS below, PW above
     c = pcell("rppd", w="%gu" % PW_R["w"], l="%gu" % PW_R["l"], b=PW_R["b"])
-    pads = sorted(p.bbox().center().x * ly.dbu for p in pya.Region(c.begin_shapes_rec(li("M1"))).each())
-    pady = [p.bbox().center().y * ly.dbu for p in pya.Region(c.begin_shapes_rec(li("M1"))).each()][0]
+    ends = sorted((p.bbox().center() for p in pya.Region(c.begin_shapes_rec(li("M1"))).each()),
+                  key=lambda e: e.x)
+    pads = [e.x * ly.dbu for e in ends]
+    pady = ends[0].y * ly.dbu                          # the first pad's metal centre
     bb = c.dbbox()
     X = PW_X + bb.bottom                               # rotated: local y becomes -x
     Y = yv - pads[0]

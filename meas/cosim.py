@@ -2,6 +2,8 @@
 import os
 import shutil
 
+from meas.wave import MeasError
+
 
 def stage_vvp(vvp, run):
     """Copies vvp into run; returns the name for sim_args.
@@ -21,3 +23,11 @@ def cosim_fault(log):
         if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line:
             return line.strip()
     return None
+
+
+def require_logic(log_path):
+    """Fails the bench whose ngspice log tells that d_cosim ran without its logic."""
+    with open(log_path) as fh:
+        fault = cosim_fault(fh.read())
+    if fault:
+        raise MeasError(f"d_cosim did not load the logic: {fault} ({os.path.basename(log_path)})")

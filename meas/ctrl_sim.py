@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from meas.cosim import cosim_fault, stage_vvp
+from meas.cosim import require_logic, stage_vvp
 from meas.wave import MeasError, frequency, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -278,10 +278,7 @@ def cosim(run):
                               stderr=subprocess.STDOUT, timeout=540)
     if proc.returncode != 0:
         raise MeasError(f"ngspice exited {proc.returncode} (ctrl_sim.log)")
-    with open(os.path.join(run, "ctrl_sim.log")) as fh:
-        fault = cosim_fault(fh.read())
-    if fault:
-        raise MeasError(f"d_cosim did not load the logic: {fault} (ctrl_sim.log)")
+    require_logic(os.path.join(run, "ctrl_sim.log"))
     return read_table(table, required=["v(clk)", "v(outp)", "v(outn)"]
                       + [f"v({p})" for p in PINS]
                       + [f"v({r})" for r in ("rst_n", "en", "ln_req", "br1", "br0")])

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from meas import values
-from meas.cosim import cosim_fault, stage_vvp
+from meas.cosim import require_logic, stage_vvp
 from meas.wave import MeasError, frequency, read_table, swing_ppd
 
 DECK = "benches/system.sp"
@@ -73,10 +73,7 @@ def run_ngspice(run):
                              stderr=subprocess.STDOUT, env=env)
     if rc != 0:
         raise BenchError(f"ngspice exited with {rc} (run.log)")
-    with open(os.path.join(run, "run.log")) as fh:
-        fault = cosim_fault(fh.read())
-    if fault:
-        raise BenchError(f"d_cosim did not load the logic: {fault} (run.log)")
+    require_logic(os.path.join(run, "run.log"))
 
 
 def edges(t, v, level):

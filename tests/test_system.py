@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from meas import system
-from meas.cosim import cosim_fault
+from meas.cosim import cosim_fault, require_logic
 from meas.wave import MeasError, TableError
 
 VDIG = 1.2
@@ -124,11 +124,14 @@ def system_root():
     return ROOT
 
 
-def test_cosim_without_its_logic_is_told():
+def test_cosim_without_its_logic_is_told(tmp_path):
     log = ("/tmp/tmp.0abc/main/build/rtl/system_cosim.vvp: Unable to open input file.\n"
            "Instance: adut   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n")
     assert "Unable to open" in cosim_fault(log)
     assert cosim_fault("Circuit: system\nNo. of Data Rows : 10\n") is None
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasError, match="did not load the logic"):
+        require_logic(str(tmp_path / "run.log"))
 
 
 def test_vvp_is_named_in_lowercase_beside_the_deck(tmp_path, monkeypatch):
