@@ -28,21 +28,26 @@ build/model/vco.osdi: model/vco.va
 	openvaf model/vco.va -o $@
 
 # LAYOUT
-# KLayout's PCells race on a shared temporary file: each build gets its own TMPDIR.
+# One script a drawing, run one at a time: KLayout's PCells race on a shared temporary file, so
+# each run also gets its own TMPDIR.
+DRAWINGS := $(wildcard layout/core.py layout/bias.py layout/buf.py)
+PEX_CELLS := $(basename $(notdir $(DRAWINGS)))
+
 gds:
 	@mkdir -p build/gds
-	t=$$(mktemp -d) && TMPDIR=$$t KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py; \
-	rc=$$?; rm -rf $$t; exit $$rc
+	@set -e; for s in $(DRAWINGS); do t=$$(mktemp -d); \
+	  TMPDIR=$$t KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $$s || { rm -rf $$t; exit 1; }; \
+	  rm -rf $$t; done
 
-# The committed wiring include is renewed only here; core.toml's rebuilt check holds it to the drawing.
+# The committed wiring includes are renewed only here; each leaf's rebuilt check holds its own to the drawing.
 parasitics: gds
-	cp build/gds/core_parasitics.spice top/core_parasitics.spice
+	cp build/gds/*_parasitics.spice top/
 
-# Magic's core netlist with its parallel fingers merged (m=N): signoff/vco.toml simulates this one,
-# core.toml Magic's own.
+# Magic's netlist of each drawn leaf with its parallel fingers merged (m=N): signoff/vco.toml
+# simulates these, each leaf's own configuration Magic's netlist as it is.
 pex: gds
-	signoff extract signoff/core.toml core
-	$(PYTHON) layout/reduce_pex.py build/extracted/core.spice build/extracted/core_reduced.spice
+	@set -e; for c in $(PEX_CELLS); do signoff extract signoff/$$c.toml $$c; \
+	  $(PYTHON) layout/reduce_pex.py build/extracted/$$c.spice build/extracted/$${c}_reduced.spice; done
 
 check-rb-bulk: pex
 	$(PYTHON) layout/check_rb_bulk.py build/extracted/core.spice
