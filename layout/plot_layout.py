@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 HIDE = {(14, 0), (7, 0), (28, 0), (111, 0), (52, 0), (51, 0), (63, 0), (26, 0), (40, 0), (46, 21),
         (1, 20), (7, 21), (33, 0), (31, 2), (32, 0)}
 

@@ -93,7 +93,7 @@ def finish(run, procs):
 def transistor_decks(run, modes, bands):
     """One deck per mode (the two run side by side); returns the started processes."""
     text = open(DECK).read()
-    stdcell = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+    stdcell = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.ref",
                            "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     if not os.path.isfile(stdcell):
         fail(f"no standard-cell netlist at {stdcell}")

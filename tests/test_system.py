@@ -125,7 +125,7 @@ def system_root():
 
 
 def test_cosim_without_its_logic_is_told(tmp_path):
-    log = ("/tmp/tmp.0abc/main/build/rtl/system_cosim.vvp: Unable to open input file.\n"
+    log = ("build/rtl/system_cosim.vvp: Unable to open input file.\n"
            "Instance: adut   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n")
     assert "Unable to open" in cosim_fault(log)
     assert cosim_fault("Circuit: system\nNo. of Data Rows : 10\n") is None

@@ -672,14 +672,15 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
 ## The logic benches on a clean clone
 
 72. **d_cosim found no logic when the clone's path had capitals.** The final clean-clone
-    run of 7ec7dd5 (clone under a `mktemp -d` folder, /tmp/tmp.0OTYVEnJqt) failed rows
+    run of 7ec7dd5 (a clone under a `mktemp -d` folder, whose name has capitals) failed rows
     ctrl_bench (en_bias never rose) and main_with_logic (en_tail never moved), while the run
-    of fd1470e (clone under /work/ci-run7) met both. Cause: ngspice lowercases the netlist,
-    `sim_args` included, so Icarus was asked for /tmp/tmp.0otyvenjqt/.../vco_ctrl.vvp, which
-    does not exist; ngspice only printed "Unable to open input file" and ran on with a
-    co-simulator of 0 inputs and 0 outputs. Fix: benches ctrl_sim and system copy the .vvp
+    of fd1470e (a clone under an all-lowercase path) met both. Cause: ngspice lowercases the
+    netlist, `sim_args` included, so Icarus was asked for the .vvp under the lowercased folder
+    name, which does not exist; ngspice only printed "Unable to open input file" and ran on with
+    a co-simulator of 0 inputs and 0 outputs. Fix: benches ctrl_sim and system copy the .vvp
     into their run folder and name it there in lowercase, and a log with either message
-    fails the bench. Both benches, run by `signoff sim` from a clone under /tmp/CapTest: ctrl_sim
-    39 checks, 0 failures; system at tt 630.4 / 1195.4 mVppd (LP / LN), as in the run of
-    fd1470e. The whole .ci/run of 83731e4 on a clone under /tmp/tmp.NtpqA5kIiH passed: faults
-    4 of 4, every figure as in the run of fd1470e, 1610 s and 159 CPU-minutes (user).
+    fails the bench. Both benches, run by `signoff sim` from a clone under a folder with
+    capitals: ctrl_sim 39 checks, 0 failures; system at tt 630.4 / 1195.4 mVppd (LP / LN), as
+    in the run of fd1470e. The whole .ci/run of 83731e4 on a clone under a `mktemp -d` folder
+    passed: faults 4 of 4, every figure as in the run of fd1470e, 1610 s and 159 CPU-minutes
+    (user).
