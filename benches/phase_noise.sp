@@ -20,6 +20,26 @@ BGA0 ga0 0 V=0.5*(v(xvf.gp0) + v(xvf.gn0))
 BGA1 ga1 0 V=0.5*(v(xvf.gp1) + v(xvf.gn1))
 BGA2 ga2 0 V=0.5*(v(xvf.gp2) + v(xvf.gn2))
 
+* PAIR DEVICE FIXTURE
+* one xcp device at the pair's balanced point (gate and drain on VDD, source on a CS node set by
+* its current, body on VSS as PW sits at DC), at half the mode's tail current and at the whole;
+* drain noise current through a 0 V sense and a 1 V/A CCVS, g_m from .ac with the gates driven
+.param ipf={1.5m*(1 + lnp)}
+VPFG vdd pfg DC 0 AC 0
+VPFD1 vdd pfd1 0
+XPF1 pfd1 pfg pfs1 0 sg13_lv_nmos w=200u l=0.13u ng=40
++ ad=38.0e-12 as=39.5e-12 pd=215.2u ps=225.8u
+IPF1 pfs1 0 {0.5*ipf}
+* 1 uF holds the source at AC ground (1/g_m about 30 ohm), so the channel noise reaches the drain
+CPF1 pfs1 0 1u
+HPF1 pfn1 0 VPFD1 1
+VPFD2 vdd pfd2 0
+XPF2 pfd2 pfg pfs2 0 sg13_lv_nmos w=200u l=0.13u ng=40
++ ad=38.0e-12 as=39.5e-12 pd=215.2u ps=225.8u
+IPF2 pfs2 0 {ipf}
+CPF2 pfs2 0 1u
+HPF2 pfn2 0 VPFD2 1
+
 * names the .noise input only
 VNIN nin 0 DC 0 AC 1
 RNIN nin 0 1k
@@ -32,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 * .noise leaves its integrated plot current; `setplot previous` steps to its spectrum
 save v(xh.xdut.outp) v(xh.xdut.outn) l.xh.xdut.xl.l1#branch l.xh.xdut.xl.l2#branch i(viinj)
-+ v(xh.vtune) onoise_spectrum v(fxnout) v(ga0) v(ga1) v(ga2)
++ v(xh.vtune) onoise_spectrum v(fxnout) v(ga0) v(ga1) v(ga2) v(pfn1) v(pfn2)
 let runs = 0
 
 * GATE-BIAS NOISE
@@ -69,6 +89,19 @@ foreach lnv 1 0
   noise v(fxnout) vnin lin 121 4.0g 6.4g
   setplot previous
   wrdata pn-tail-hf-{$lnv}.txt onoise_spectrum
+  * pair device: drain noise at 100 MHz (above its flicker corner) and g_m at 10 MHz
+  noise v(pfn1) vnin lin 3 90meg 110meg
+  setplot previous
+  wrdata pn-pair-noise-{$lnv}-1.txt onoise_spectrum
+  noise v(pfn2) vnin lin 3 90meg 110meg
+  setplot previous
+  wrdata pn-pair-noise-{$lnv}-2.txt onoise_spectrum
+  alter @vpfg[acmag] = 1
+  ac lin 1 10meg 10meg
+  let gm1 = mag(v(pfn1))
+  let gm2 = mag(v(pfn2))
+  wrdata pn-pair-gm-{$lnv}.txt gm1 gm2
+  alter @vpfg[acmag] = 0
   foreach b1v 0 1
     foreach b0v 0 1
       foreach vtv 0.2 0.6 1.0

@@ -235,6 +235,35 @@ def varactor_bias_dbc_hz(f_m, kvco, r_b, c_g, temp_k):
     return fm_dbc_hz(f_m, math.sqrt(2.0) * 0.5 * kvco * v_n)
 
 
+def ampm_dbc_hz(f_m, k_i, i_n):
+    """Amplitude-to-phase conversion of a noise current near f0 through current pushing,
+    dBc/Hz:
+
+        L = 10 log10[ K_I^2 (pi/2)^2 2 i_n^2 / (2 f_m^2) ]
+
+    i_n is a stationary noise current density across the tank near f0 (A/rtHz, one-sided),
+    k_i the measured current pushing (Hz/A, either sign). The part of i_n in phase with the
+    carrier moves the fundamental as a tail-current change of pi/2 times it would (the pair
+    delivers (2/pi) I at f0), and that in-phase part, taken down to f_m, has the one-sided
+    density 2 i_n^2; while the amplitude follows it, the frequency moves through K_I.
+    """
+    fn = "ampm_dbc_hz"
+    k_i = _nonzero("k_i (Hz/A)", k_i, fn)
+    i_n = _positive("i_n (A/rtHz)", i_n, fn)
+    return fm_dbc_hz(f_m, k_i * (math.pi / 2.0) * math.sqrt(2.0) * i_n)
+
+
+def channel_gamma(s_id, g_m, temp_k):
+    """Channel noise factor of one MOS device, gamma = S_id / (4 k T g_m), from its drain
+    current noise density s_id (A/rtHz, one-sided, above the flicker corner), its
+    transconductance g_m (S) and the temperature (K)."""
+    fn = "channel_gamma"
+    s_id = _positive("s_id (A/rtHz)", s_id, fn)
+    g_m = _positive("g_m (S)", g_m, fn)
+    temp_k = _positive("temp_k (K)", temp_k, fn)
+    return s_id**2 / (4.0 * K_B * temp_k * g_m)
+
+
 def total_dbc_hz(levels):
     """Power sum of contributors in dBc/Hz: 10 log10(sum 10^(L/10))."""
     fn = "total_dbc_hz"

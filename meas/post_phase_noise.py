@@ -4,10 +4,12 @@ ngspice has no periodic noise analysis; every figure here is an estimate from .n
 transient runs (doc/phase-noise.md). Reads what benches/phase_noise.sp wrote in $SIGNOFF_DIR:
   pn-tail-lf-<ln>.txt, pn-tail-hf-<ln>.txt   tail fixture's output noise current (A/rtHz)
   pn-gate-<vt>-<k>.txt                       noise of segment k's gate (mean of both sides)
+  pn-pair-noise-<ln>-<k>.txt, pn-pair-gm-<ln>.txt  one pair device at half and all of the tail current
   pn-tran-<ln>-<band>-<vt>.txt               oscillation, test current, Vtune step
-For each mode and band the estimate at each Vtune is the power sum of four contributors
-(tank loss with the pair's excess factor, tail noise near 2f0, upconverted tail noise at 1 MHz
-through K_I, varactor gate-bias noise through Kvco); the worst Vtune is printed as
+For each mode and band the estimate at each Vtune is the power sum of five contributors
+(tank loss with the pair's excess factor, the amplitude-to-phase part of the same noise through
+K_I, tail noise near 2f0, upconverted tail noise at 1 MHz through K_I, varactor gate-bias noise
+through Kvco); the pair's gamma comes from the kit's model; the worst Vtune is printed as
 pn_<mode>_dbc_hz, with its contributors. The Vtune source's noise per kohm is printed apart.
 """
 import math
@@ -20,7 +22,7 @@ from meas import noise, values
 from meas.wave import MeasError, drift, frequency, read_table, swing_ppd, whole_cycles
 
 F_M = 1e6                      # offset (Hz)
-GAMMA = 1.5                    # channel noise factor of the 0.13 um pair (assumption, see doc)
+F_GAMMA = 100e6                # pair device's drain noise read above its flicker corner
 L_DIFF = 2.5e-9                # differential inductance of the tank coil model (top/coil_tank.spice)
 W1 = (11.1e-9, 14.1e-9)        # settled, before the test-current step at 14.5 ns
 W2 = (17.5e-9, 20.5e-9)        # 3 to 6 ns after it, before the Vtune step at 21 ns
@@ -87,6 +89,18 @@ def oscillation(path):
     return f1, amp, i_pair, (f2 - f1) / d_i, (f3 - f2) / (v3 - v2)
 
 
+def pair_gamma(run, ln, temp_k):
+    """The pair's channel noise factor from the kit's model: the larger of one pair device's
+    gamma at half the mode's tail current (the balanced point) and at all of it."""
+    gm = read_table(os.path.join(run, f"pn-pair-gm-{ln}.txt"), ["gm1", "gm2"])
+    gammas = []
+    for k in ("1", "2"):
+        n = read_table(os.path.join(run, f"pn-pair-noise-{ln}-{k}.txt"), ["onoise_spectrum"])
+        s_id = at(n["frequency"], n["onoise_spectrum"], F_GAMMA, f"pair noise {k}")
+        gammas.append(noise.channel_gamma(s_id, float(gm[f"gm{k}"][0]), temp_k))
+    return max(gammas)
+
+
 def gate_noise(run, vt, segment):
     g = read_table(os.path.join(run, f"pn-gate-{vt}-{segment}.txt"), ["onoise_spectrum"])
     return at(g["frequency"], g["onoise_spectrum"], F_M, f"gate noise, segment {segment}")
@@ -101,10 +115,12 @@ def main():
             lf = read_table(os.path.join(run, f"pn-tail-lf-{ln}.txt"), ["onoise_spectrum"])
             hf = read_table(os.path.join(run, f"pn-tail-hf-{ln}.txt"), ["onoise_spectrum"])
             i_lf = at(lf["frequency"], lf["onoise_spectrum"], F_M, "tail noise at 1 MHz")
+            gamma = pair_gamma(run, ln, temp_k)
         except MeasError as err:
             print(f"post_phase_noise: {mode}: {err}", file=sys.stderr)
             continue
         values.emit(f"tail_in_1mhz_{mode}_pa", i_lf * 1e12)
+        values.emit(f"pair_gamma_{mode}", gamma)
         for band in BANDS:
             pts = {}
             try:
@@ -126,9 +142,13 @@ def main():
             for v in sorted(pts):
                 p = pts[v]
                 kvco = p["kvco"]
+                f_ex = noise.excess_factor(gamma, p["i_tail"], p["r_p"], p["amp"])
+                i_near_f0 = math.sqrt(f_ex * 4.0 * noise.K_B * temp_k / p["r_p"])
                 parts = {
                     "tank": noise.tank_dbc_hz(F_M, p["f0"], p["q"], p["r_p"], p["amp"],
-                                              GAMMA, temp_k, i_tail=p["i_tail"]),
+                                              gamma, temp_k, i_tail=p["i_tail"]),
+                    # the same tank and pair noise, its in-phase half through K_I
+                    "tank_am": noise.ampm_dbc_hz(F_M, p["k_i"], i_near_f0),
                     "tail2f0": noise.tail_2f0_dbc_hz(F_M, p["f0"], p["q"], p["r_p"],
                                                      p["amp"], p["i_2f0"]),
                     "taillf": noise.tail_lf_dbc_hz(F_M, p["k_i"], i_lf),

@@ -6,9 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from meas.noise import (K_B, TAIL_2F0_GAIN, excess_factor, fm_dbc_hz, gate_bias_noise,
-                        kelvin, suppression_db, tail_2f0_dbc_hz, tail_lf_dbc_hz,
-                        tank_dbc_hz, total_dbc_hz, varactor_bias_dbc_hz)
+from meas.noise import (K_B, TAIL_2F0_GAIN, ampm_dbc_hz, channel_gamma, excess_factor,
+                        fm_dbc_hz, gate_bias_noise, kelvin, suppression_db, tail_2f0_dbc_hz,
+                        tail_lf_dbc_hz, tank_dbc_hz, total_dbc_hz, varactor_bias_dbc_hz)
 from meas.wave import MeasError
 
 # One operating point used throughout: f0 = 2.44 GHz, f_m = 1 MHz, loaded Q = 10,
@@ -123,6 +123,50 @@ def test_pair_steers_two_over_pi_of_its_current_differentially():
     s = np.sign(np.cos(2 * np.pi * 8 * t + 1e-9))
     fund = 2 * abs(np.fft.rfft(0.5 * s)[8]) / n       # per unit of I
     assert fund == pytest.approx(2 / math.pi, rel=1e-3)
+
+
+# ------------------------------------------------------------------ amplitude to phase
+
+def test_ampm_by_hand():
+    # The tank's loss alone at K_I = -49.9 GHz/A, R_p = 556 ohm, 27 C (300.15 K):
+    # i_n^2 = 4 k T / R_p = 4 * 1.380649e-23 * 300.15 / 556 = 2.98128e-23 A^2/Hz;
+    # s_f^2 = K_I^2 (pi/2)^2 2 i_n^2 = 2.49001e21 * 2.467401 * 5.96256e-23 = 0.366331 Hz^2/Hz;
+    # L = s_f^2 / (2 f_m^2) = 1.83166e-13 -> -127.372 dBc/Hz.
+    i_n = math.sqrt(4 * K_B * 300.15 / 556.0)
+    assert ampm_dbc_hz(1e6, -49.9e9, i_n) == pytest.approx(-127.372, abs=2e-3)
+    assert ampm_dbc_hz(1e6, 49.9e9, i_n) == pytest.approx(-127.372, abs=2e-3)
+
+
+def test_ampm_moves_by_known_steps():
+    base = ampm_dbc_hz(1e6, 50e9, 1e-11)
+    # twice the current pushing or twice the noise current: 6.02 dB; twice the offset: -6.02
+    assert ampm_dbc_hz(1e6, 100e9, 1e-11) - base == pytest.approx(6.0206, abs=1e-4)
+    assert ampm_dbc_hz(1e6, 50e9, 2e-11) - base == pytest.approx(6.0206, abs=1e-4)
+    assert ampm_dbc_hz(2e6, 50e9, 1e-11) - base == pytest.approx(-6.0206, abs=1e-4)
+    # against the low-frequency tail term of the same density: (pi/2)^2 * 2 = 4.935, 6.933 dB more
+    assert base - tail_lf_dbc_hz(1e6, 50e9, 1e-11) == pytest.approx(6.9327, abs=1e-4)
+
+
+def test_channel_gamma_by_hand():
+    # One pair device at 3 mA, tt, 27 C (the bench's fixture): s_id = 23.038 pA/rtHz at
+    # 100 MHz, g_m = 33.03 mS: gamma = 5.30753e-22 / (4 * 1.380649e-23 * 300.15 * 0.0330297)
+    # = 5.30753e-22 / 5.47496e-22 = 0.96942.
+    assert channel_gamma(2.30380768e-11, 0.0330296671, 300.15) == pytest.approx(0.96942, abs=1e-4)
+    # a density twice as large is four times the factor; twice the g_m, half
+    assert channel_gamma(2e-11, 0.02, 300.0) / channel_gamma(1e-11, 0.02, 300.0) == pytest.approx(4.0)
+    assert channel_gamma(1e-11, 0.04, 300.0) / channel_gamma(1e-11, 0.02, 300.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: ampm_dbc_hz(1e6, 0.0, 1e-11), "k_i .* zero"),
+    (lambda: ampm_dbc_hz(1e6, 50e9, -1e-11), "i_n .* positive"),
+    (lambda: ampm_dbc_hz(1e6, 50e9, float("nan")), "i_n .* nan"),
+    (lambda: channel_gamma(1e-11, 0.0, 300.0), "g_m .* positive"),
+    (lambda: channel_gamma(float("inf"), 0.02, 300.0), "s_id .* inf"),
+])
+def test_ampm_and_gamma_reject_bad_input(call, words):
+    with pytest.raises(MeasError, match=words):
+        call()
 
 
 # ------------------------------------------------------------------ tail near 2 f0

@@ -63,6 +63,24 @@ at the swing's peak, likely in low-noise mode near the supply) beyond the growth
 gamma A_cl / A; the common-source node's capacitance, which widens the switching window
 and adds noise; flicker noise and its upconversion (the 1/f^3 region).
 
+### 1b. The same noise through current pushing (`ampm_dbc_hz`)
+
+    L = 10 log10[ K_I^2 (pi/2)^2 2 i_n^2 / (2 f_m^2) ],   i_n^2 = F 4 k T / R_p
+
+The half of the tank's and the pair's noise current that lies in phase with the carrier is
+not harmless: it moves the amplitude, and while the amplitude follows it the frequency moves
+too, which is what the current pushing K_I measures. The pair delivers (2/pi) I at f0, so an
+in-phase current i acts as a tail-current change of (pi/2) i; taken down to f_m, the in-phase
+part of a one-sided density i_n^2 near f0 has the density 2 i_n^2. An impulse-sensitivity run
+on the extracted core (tt, LN, band 11, Vtune 0.2 V: charge impulses of 0.01 q_max across the
+tank at 24 phases, the phase read 20 to 30 periods later) gave Gamma_rms 1.27 against the
+ideal 0.71: for the tank's loss alone (R_p 556 ohm) -125.6 dBc/Hz, where the closed form of
+contributor 1 with F = 1 gives -130.6 and this term at the bench's K_I of -49.9 GHz/A gives
+-127.4; the two sum to -125.7. Assumptions: the noise is stationary, so half of it lies in
+phase (the pair's noise is injected mostly near the zero crossings, where it moves the phase
+and little of the amplitude, so taking it as stationary errs high); the amplitude follows at
+f_m (f_m far below the amplitude's own bandwidth); K_I linear over the noise.
+
 ### 2. Tail current noise near 2 f0 (`tail_2f0_dbc_hz`)
 
     L = (i_n^2 / 2) * (4 / (3 pi))^2 * 2 |Z|^2 / A^2
@@ -128,7 +146,8 @@ The contributors are taken as uncorrelated.
 
 ## What the estimate leaves out
 
-Flicker noise and the 1/f^3 region; amplitude-to-phase conversion through the varactors;
+Flicker noise and the 1/f^3 region; amplitude-to-phase conversion of noise other than the
+tank's and the pair's near f0 (contributor 1b);
 the buffer's and the divider's noise and their load's noise; supply and substrate noise;
 correlation between contributors; any noise that .noise at the bias point does not show
 (the devices are silent in transient). Each input (A and f0 from a transient; R_p, Q,
@@ -154,8 +173,12 @@ Per mode, band and Vtune (0.2, 0.6 and 1.0 V in CI; `make pn-sweep` runs 0.2 to 
   coil model's: where the swing is voltage-limited (A below (2/pi) I R_p) this reads R_p
   low. The tank term then reads high (it goes as F / R_p with F = 1 + gamma here), and the
   2f0 term does not depend on R_p, so the estimate errs on the safe side;
-- gamma = 1.5 for the 0.13 um pair: an assumption, taken above the long-channel 2/3 and
-  the often-quoted 1 for short channels, not a measured figure;
+- gamma from the kit's model: a copy of one pair device (w 200 um, l 0.13 um, 40 fingers)
+  with its gate and drain on VDD, its source on a node set by a current source (held at AC
+  ground) and its body on VSS, as the pair sits at its balanced point; gamma = S_id /
+  (4 k T g_m) from its drain noise at 100 MHz (.noise) and g_m at 10 MHz (.ac), at half the
+  mode's tail current and at all of it, the larger taken (0.92 and 0.97 at 1.5 and 3 mA, tt;
+  an assumption of 1.5 stood here before);
 - the tail's output noise current at 2 f0 and at 1 MHz: .noise of the tail as it sits in
   the macro (benches/tail_fixture.spice), collector held at 0.6 V;
 - the gate-bias noise: .noise of the varactor cell at 1 MHz with its tank ports at AC
