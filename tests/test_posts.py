@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from meas.post_headroom import knee
-from meas.post_phase_noise import current_step, pair_current
+from meas.noise import K_B
+from meas.post_phase_noise import current_step, pair_current, pair_gamma
 from meas.wave import MeasError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,7 +23,8 @@ POSTS = {
     "post_pushing_gnd": ["push-g-1-00-0.6.txt"],
     "post_current": ["cur-1.txt", "cur-0.txt"],
     "post_tail_noise": ["tn-res-1.txt", "tn-plain-1.txt", "tn-lf-1.txt"],
-    "post_phase_noise": ["pn-tail-lf-1.txt", "pn-tail-hf-1.txt", "pn-gate-0.2-0.txt", "pn-tran-1-00-0.2.txt"],
+    "post_phase_noise": ["pn-tail-lf-1.txt", "pn-tail-hf-1.txt", "pn-gate-0.2-0.txt", "pn-tran-1-00-0.2.txt",
+                         "pn-pair-noise-1-1.txt", "pn-pair-gm-1.txt"],
 }
 
 
@@ -194,3 +196,31 @@ def test_pn_sweep_fails_without_runs(tmp_path):
                        text=True, timeout=60)
     assert r.returncode != 0
     assert "Agree" not in r.stdout
+
+
+# ------------------------------------------------------------------ phase_noise: the pair's gamma
+
+def write_pair(folder, gammas, gms, temp_k=300.15):
+    """The pair fixture's tables for mode 1: g_m of both devices and drain noise densities
+    that give the factors gammas at 100 MHz."""
+    with open(folder / "pn-pair-gm-1.txt", "w") as fh:
+        fh.write(" frequency gm1 gm2\n 1e7 %.6e %.6e\n" % tuple(gms))
+    for k, (g, gm) in enumerate(zip(gammas, gms), start=1):
+        s_id = math.sqrt(4 * K_B * temp_k * g * gm)
+        with open(folder / f"pn-pair-noise-1-{k}.txt", "w") as fh:
+            fh.write(" frequency onoise_spectrum\n")
+            for f in (90e6, 100e6, 110e6):
+                fh.write(f" {f:.6e} {s_id:.6e}\n")
+
+
+@pytest.mark.parametrize("gammas", [(0.92, 0.97), (0.97, 0.92)])
+def test_pair_gamma_takes_the_larger(gammas, tmp_path):
+    write_pair(tmp_path, gammas, (0.0203, 0.0330))
+    assert pair_gamma(str(tmp_path), "1", 300.15) == pytest.approx(0.97, rel=1e-4)
+
+
+def test_pair_gamma_needs_both_devices(tmp_path):
+    write_pair(tmp_path, (0.92, 0.97), (0.0203, 0.0330))
+    os.remove(tmp_path / "pn-pair-noise-1-2.txt")
+    with pytest.raises(MeasError):
+        pair_gamma(str(tmp_path), "1", 300.15)
