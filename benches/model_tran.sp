@@ -9,34 +9,35 @@ model_tran: tuning staircase and fast supply step, each mode and band, the whole
 .include benches/harness.spice
 
 * RUN PARAMETERS
-* lnp: 1 low noise, 0 low power. VTUNE and VVAR stacked on VDD; VTUNE through 50 ohm into
-* the harness's 10 pF (0.5 ns, DR-16).
-.param lnp=1 b1=0 b0=0 vvar=0 vref=1 rvt=50 gsv=2.4m
+* lnp: 1 low noise, 0 low power. VTUNE and VVAR stacked on VDD; VTUNE through 5 ohm into
+* the harness's 10 pF: through 50 ohm it still moved 1% of a step 2 ns after the edge, which the
+* short holds below can't wait for (design note 94).
+.param lnp=1 b1=0 b0=0 vvar=0 vref=1 rvt=5 gsv=2.4m
 * 30 mV inward from the corner's supply, never outside 1.14-1.26 V (DR-7)
 .param pstep={vdd < 1.19 ? 0.03 : -0.03}
 
 * TIMELINE (ns)
 * point  Vtune  gates held  read       use
-* 0      1.1    0-7         8.5-11     fit
-* 1      1.0    11-13       14.5-17    compare
-* 2      0.8    17-19       20.5-23    fit
-* 3      0.6    23-25       26.5-29    compare
-* 4      0.4    29-31       32.5-35    fit
-* 5      0.1    35-37       38.5-41    fit
-* 6      0.2    41-43       44.5-47    compare
-*               (held)      47-50      before the supply step
-* VDD steps 30 mV inward at 50 (1 ns edge); fast read 53-56, the gates holding their charge.
+* 0      1.1    0-2.0       2.8-4.6    fit
+* 1      1.0    4.7-5.95    6.7-8.5    compare
+* 2      0.8    8.6-9.85    10.6-12.4  fit
+* 3      0.6    12.5-13.75  14.5-16.3  compare
+* 4      0.4    16.4-17.65  18.4-20.2  fit
+* 5      0.1    20.3-21.55  22.3-24.1  fit
+* 6      0.2    24.2-25.55  26.3-28.1  compare
+*               (held)      31-33      before the supply step
+* VDD steps 30 mV inward at 33 (1 ns edge); fast read 35-37, the gates holding their charge.
 * The frequency drifts by about 0.3 MHz/ns for a few ns after each release (LN band 11, tt),
-* so the supply step waits 6 ns after the last release.
+* so the supply step waits 5 ns after the last release.
 
 * SUPPLIES
-VDD vdd 0 PWL(0 {vdd} 50n {vdd} 51n {vdd+pstep})
+VDD vdd 0 PWL(0 {vdd} 33n {vdd} 34n {vdd+pstep})
 VDIG vdig 0 {vdig}
 
 * TUNING SOURCE
 * a Vtune staircase with 0.2 ns edges, stacked on VDD
-VTST vtst 0 PWL(0 1.1 11n 1.1 11.2n 1.0 17n 1.0 17.2n 0.8 23n 0.8 23.2n 0.6 29n 0.6 29.2n 0.4
-+ 35n 0.4 35.2n 0.1 41n 0.1 41.2n 0.2)
+VTST vtst 0 PWL(0 1.1 4.6n 1.1 4.8n 1.0 8.5n 1.0 8.7n 0.8 12.4n 0.8 12.6n 0.6 16.3n 0.6 16.5n
++ 0.4 20.2n 0.4 20.4n 0.1 24.1n 0.1 24.3n 0.2)
 BVT vt 0 V=v(vdd) - {vdd} + v(vtst)
 
 * PINS
@@ -51,10 +52,10 @@ XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
 * GATE HOLD
 * As benches/gate_start.spice, with one window per Vtune point: each gate's average,
 * low-passed (0.5 ns), is pulled to its bias level by gsv times its error while swin is 1,
-* then the pull fades out over 1 ns before the read, and the gate holds its charge.
-VSWIN swin 0 PWL(0 1 7n 1 8n 0 11n 0 11.1n 1 13n 1 14n 0 17n 0 17.1n 1 19n 1 20n 0
-+ 23n 0 23.1n 1 25n 1 26n 0 29n 0 29.1n 1 31n 1 32n 0 35n 0 35.1n 1 37n 1 38n 0
-+ 41n 0 41.1n 1 43n 1 44n 0)
+* then the pull fades out over 0.7 ns before the read, and the gate holds its charge.
+VSWIN swin 0 PWL(0 1 2n 1 2.7n 0 4.6n 0 4.7n 1 5.95n 1 6.65n 0 8.5n 0 8.6n 1 9.85n 1 10.55n 0
++ 12.4n 0 12.5n 1 13.75n 1 14.45n 0 16.3n 0 16.4n 1 17.65n 1 18.35n 0 20.2n 0 20.3n 1 21.55n 1
++ 22.25n 0 24.1n 0 24.2n 1 25.55n 1 26.25n 0)
 
 ESP0 asp0 0 xh.xdut.xcore.xvar_gp0 0 1
 RSP0 asp0 msp0 1k
@@ -84,7 +85,11 @@ CSN2 msn2 0 0.5p
 BSN2 0 xh.xdut.xcore.xvar_gn2 I={gsv}*(v(xh.xdut.xcore.xvar_t2) - v(msn2))*v(swin)
 
 .ic v(xh.xdut.outp)={vdd+0.005} v(xh.xdut.outn)={vdd-0.005}
-.options method=trap reltol=1e-4
+
+* START KICK
+* as benches/tb.spice: 0.1 ns of 10 mA (LN) or 3 mA (LP) across the tank, about the final swing
+IKICK xh.xdut.outn xh.xdut.outp PWL(0 0 10p {3m+7m*lnp} 110p {3m+7m*lnp} 120p 0)
+.options method=trap reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -97,7 +102,7 @@ foreach lnv LNV
       alterparam b1=$b1v
       alterparam b0=$b0v
       reset
-      tran 2p 56n 8n 8p
+      tran 2p 37.1n 2.7n 8p
       let runs = runs + 1
       wrdata tr-{$lnv}-{$b1v}{$b0v}.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd) v(xh.vtune)
     end

@@ -6,7 +6,7 @@
 * edge, and back at tvdd2), pstep. iinj: test current per 1.5 mA of the mode's tail current, drawn from CS at
 * tinj. dvt: Vtune step at tvt.
 .param lnp=1 b1=0 b0=1 vt=0.6 vvar=0 vref=1 rvt=1k dvt=0 tvt=1 et0=1 ten=1 sdc=0 sstep=0 tvdd=1
-+ iinj=0 tinj=1 tvdd2=2
++ iinj=0 tinj=1 tvdd2=2 kick=0
 * 30 mV inward from the corner's supply, never outside 1.14-1.26 V (DR-7)
 .param pstep={vdd < 1.19 ? 0.03 : -0.03}
 
@@ -34,3 +34,10 @@ XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
 * injected at the macro's CS net; bench phase_noise checks that the pair's current moved
 VIINJ xh.xdut.cs ninj 0
 IINJ ninj 0 PWL(0 0 {tinj} 0 {tinj+0.5n} {iinj*(1+lnp)})
+
+* START KICK
+* kick=1: 0.1 ns of 10 mA (LN) or 3 mA (LP) across the tank sets about the final swing at once,
+* and the operating point stays that of the idle tank. An .ic at full swing instead holds CS
+* and VB off their levels in the operating point: the tail ran at 2.50 mA against 2.97 for
+* microseconds (tt, LN, band 11).
+IKICK xh.xdut.outn xh.xdut.outp PWL(0 0 10p {kick*(3m+7m*lnp)} 110p {kick*(3m+7m*lnp)} 120p 0)

@@ -23,13 +23,14 @@ MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 
 # Vtune points of benches/model_tran.sp: (Vtune, read window in s, use)
-POINTS = [(1.1, 8.5e-9, 11e-9, "fit"), (1.0, 14.5e-9, 17e-9, "compare"),
-          (0.8, 20.5e-9, 23e-9, "fit"), (0.6, 26.5e-9, 29e-9, "compare"),
-          (0.4, 32.5e-9, 35e-9, "fit"), (0.1, 38.5e-9, 41e-9, "fit"),
-          (0.2, 44.5e-9, 47e-9, "compare")]
+POINTS = [(1.1, 2.8e-9, 4.6e-9, "fit"), (1.0, 6.7e-9, 8.5e-9, "compare"),
+          (0.8, 10.6e-9, 12.4e-9, "fit"), (0.6, 14.5e-9, 16.3e-9, "compare"),
+          (0.4, 18.4e-9, 20.2e-9, "fit"), (0.1, 22.3e-9, 24.1e-9, "fit"),
+          (0.2, 26.3e-9, 28.1e-9, "compare")]
 # supply step at Vtune 0.2 V: before and after windows
-PUSH_BEFORE = (47e-9, 50e-9)
-PUSH_AFTER = (53e-9, 56e-9)
+PUSH_BEFORE = (31e-9, 33e-9)
+PUSH_AFTER = (35e-9, 37e-9)
+MIN_CYCLES = 3                 # 1.8 ns windows hold 3.9 cycles at 2.15 GHz
 COLS = ["v(xh.xdut.outp)", "v(xh.xdut.outn)", "v(vdd)", "v(xh.vtune)"]
 
 # model runs: staircase step and read window, constant-frequency run
@@ -125,9 +126,9 @@ def measure_transistor(path):
         vt_read = float(np.mean(d["v(xh.vtune)"][sel] - d["v(vdd)"][sel])) + float(env("SIGNOFF_VDD"))
         if abs(vt_read - vt) > 0.01:
             raise MeasError(f"{path}: Vtune read {vt_read:.4f} V, the deck sets {vt} V")
-        pts.append({"vt": vt, "use": use, "f": frequency(t, v, t0, t1, min_cycles=4),
+        pts.append({"vt": vt, "use": use, "f": frequency(t, v, t0, t1, min_cycles=MIN_CYCLES),
                     "amp": float(np.ptp(v[sel]) / 2)})
-    return pts, pushing(t, v, d["v(vdd)"], PUSH_BEFORE, PUSH_AFTER)
+    return pts, pushing(t, v, d["v(vdd)"], PUSH_BEFORE, PUSH_AFTER, MIN_CYCLES)
 
 
 # ------------------------------------------------------------------ model runs

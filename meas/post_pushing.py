@@ -11,22 +11,23 @@ MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 VTS = ("0.2", "0.6")
 COLS = ["v(xh.xdut.outp)", "v(xh.xdut.outn)", "v(vdd)"]
-# READ WINDOWS OF RUN a: settled, 3-6 ns after the step inward, 3-6 ns after the step back
-# The frequency drifts after the start (bias filter, tail temperature): the two fast reads,
-# equally spaced, cancel a drift common to both, and the DC read compares run b with run a at
-# the same time after their start.
-WINDOWS = ((11.1e-9, 14.1e-9), (17.5e-9, 20.5e-9), (24e-9, 27e-9))
+# READ WINDOWS: before the step and 2.5 to 4.5 ns after it, in both runs
+# The frequency drifts after the gates' release (a megahertz over the two reads): a and b drift
+# alike, so the change in a less the change in b is the step's own, and b against a at the
+# first read compares the two supplies at the same time after the start (DC).
+WINDOWS = ((2.8e-9, 4.8e-9), (7.3e-9, 9.3e-9))
+MIN_CYCLES = 3                 # 2 ns windows hold 4.4 cycles at 2.2 GHz
 MIN_STEP = 0.02                # V; the deck steps 30 mV
 
 
-def read(path, windows=WINDOWS):
+def read(path, windows=WINDOWS, min_cycles=MIN_CYCLES):
     """Frequency and mean supply in each window of one run."""
     d = read_table(path, COLS)
     t, vd = d["time"], d["v(xh.xdut.outp)"] - d["v(xh.xdut.outn)"]
     out = []
     for t0, t1 in windows:
         sel = (t >= t0) & (t <= t1)
-        out.append((frequency(t, vd, t0, t1), float(np.mean(d["v(vdd)"][sel]))))
+        out.append((frequency(t, vd, t0, t1, min_cycles), float(np.mean(d["v(vdd)"][sel]))))
     return out
 
 
@@ -38,13 +39,13 @@ def slope(df, dv, what):
 
 
 def point(run, ln, band, vt):
-    """Fast (drift cancelled, and each way) and DC pushing at one mode, band and Vtune."""
-    (f1, v1), (f2, v2), (f3, v3) = read(os.path.join(run, f"push-a-{ln}-{band}-{vt}.txt"))
-    ((fb, vb),) = read(os.path.join(run, f"push-b-{ln}-{band}-{vt}.txt"), WINDOWS[:1])
-    return {"fast": slope((f2 - f1) - (f3 - f2), (v2 - v1) - (v3 - v2), "fast, both ways"),
-            "fast_step": slope(f2 - f1, v2 - v1, "fast"),
-            "fast_back": slope(f3 - f2, v3 - v2, "fast back"),
-            "dc": slope(fb - f1, vb - v1, "DC")}
+    """Fast pushing (drift cancelled), each run's step with its drift, and DC pushing."""
+    (fa1, va1), (fa2, va2) = read(os.path.join(run, f"push-a-{ln}-{band}-{vt}.txt"))
+    (fb1, vb1), (fb2, vb2) = read(os.path.join(run, f"push-b-{ln}-{band}-{vt}.txt"))
+    return {"fast": slope((fa2 - fa1) - (fb2 - fb1), (va2 - va1) - (vb2 - vb1), "fast, both runs"),
+            "fast_a": slope(fa2 - fa1, va2 - va1, "fast, run a"),
+            "fast_b": slope(fb2 - fb1, vb2 - vb1, "fast, run b"),
+            "dc": slope(fb1 - fa1, vb1 - va1, "DC")}
 
 
 def main():

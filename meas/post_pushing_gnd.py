@@ -3,8 +3,11 @@ import os
 import sys
 
 from meas import values
-from meas.post_pushing import BANDS, MODES, WINDOWS, read, slope
-from meas.wave import MeasError
+from meas.post_pushing import BANDS, MODES, read, slope
+from meas.wave import MIN_CYCLES, MeasError
+
+# READ WINDOWS: settled, 3 to 6 ns after the step (benches/pushing_gnd.sp)
+WINDOWS = ((11.1e-9, 14.1e-9), (17.5e-9, 20.5e-9))
 
 
 def main():
@@ -14,7 +17,7 @@ def main():
         for band in BANDS:
             try:
                 (f1, v1), (f2, v2) = read(os.path.join(run, f"push-g-{ln}-{band}-0.6.txt"),
-                                                WINDOWS[:2])
+                                                WINDOWS, MIN_CYCLES)
                 values.collect(got, ("kpush_gnd_mhz_v", mode, band),
                                abs(slope(f2 - f1, v2 - v1, "fast, held to ground")))
             except MeasError as err:

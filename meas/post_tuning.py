@@ -10,7 +10,7 @@ import sys
 from meas import values
 from meas.wave import MeasError, cycle_frequency, drift, frequency, read_table, whole_cycles
 
-T0, T1 = 11.1e-9, 15.1e-9      # settled window; the deck releases the gates at 10 ns
+T0, T1 = 7.7e-9, 10.7e-9       # settled window; the deck kicks the tank and releases the gates at 6.5 ns
 MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 VTS = ("0.2", "1.0")

@@ -150,6 +150,9 @@ def test_garbled_transistor_table_fails(cases, monkeypatch):
         model_bench.measure_transistor(str(cases / "model_tr_garbled.dat"))
 
 
+POINT_EDGES = [0.0, 4.6e-9, 8.5e-9, 12.4e-9, 16.3e-9, 20.2e-9, 24.1e-9]   # Vtune steps of the deck
+
+
 def test_transistor_table_read_back(wrdata, monkeypatch):
     """A synthetic run in the deck's timeline: each point's frequency and the pushing."""
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -157,7 +160,7 @@ def test_transistor_table_read_back(wrdata, monkeypatch):
     vt = np.full_like(t, model_bench.POINTS[0][0])
     f = np.full_like(t, 0.0)
     for k, (v_k, t0, t1, _) in enumerate(model_bench.POINTS):
-        start = t0 - 3.5e-9 if k else 0.0
+        start = POINT_EDGES[k]
         vt[t >= start] = v_k
     f = 2.4e9 - 3e8 * (vt - 0.6)
     vdd = np.full_like(t, 1.2)

@@ -155,25 +155,26 @@ def write_push(path, segments, drift=0.0, t_end=39.2e-9):
 
 
 @pytest.mark.parametrize("fast, dc, drift", [(20.0, 5.0, 0.0), (5.0, 20.0, 0.0),
-                                             (5.0, 2.0, 70e12), (2.0, 5.0, -70e12)])
+                                             (5.0, 2.0, 300e12), (2.0, 5.0, -300e12)])
 def test_pushing_known_worst(fast, dc, drift, tmp_path):
     """Fast pushing `fast` MHz/V and DC pushing `dc` MHz/V (the worse must win in either
-    order) for a 30 mV step down and back. A drift of 70 MHz/us common to both runs
-    (0.45 MHz between two reads, 15 MHz/V on one step) must cancel."""
-    f1, dv = 2.4e9, -0.03
-    step = [(0.0, f1, 1.2), (15.0e-9, f1 + fast * 1e6 * dv, 1.2 + dv), (21.5e-9, f1, 1.2)]
-    settled = [(0.0, f1 + dc * 1e6 * dv, 1.2 + dv)]
+    order): run a steps 30 mV down from the start, run b starts 30 mV down and steps back. A
+    drift of 300 MHz/us common to both runs (1.35 MHz between the reads, 45 MHz/V on one
+    step) must cancel."""
+    f1, dv, ts = 2.4e9, -0.03, 4.8e-9
+    step = [(0.0, f1, 1.2), (ts, f1 + fast * 1e6 * dv, 1.2 + dv)]
+    back = [(0.0, f1 + dc * 1e6 * dv, 1.2 + dv), (ts, f1 + (dc - fast) * 1e6 * dv, 1.2)]
     for ln in "10":
         for band in ("00", "01", "10", "11"):
             for vt in ("0.2", "0.6"):
-                write_push(tmp_path / f"push-a-{ln}-{band}-{vt}.txt", step, drift, 27.2e-9)
-                write_push(tmp_path / f"push-b-{ln}-{band}-{vt}.txt", settled, drift, 14.3e-9)
+                write_push(tmp_path / f"push-a-{ln}-{band}-{vt}.txt", step, drift, 9.3e-9)
+                write_push(tmp_path / f"push-b-{ln}-{band}-{vt}.txt", back, drift, 9.3e-9)
     r = run_post("post_pushing", tmp_path)
     assert r.returncode == 0, r.stderr
     rows = [float(x.split(" = ")[1]) for x in figures(r.stdout)
             if x.startswith("kpush_mhz_v ")]
     assert len(rows) == 8
-    assert rows == pytest.approx([max(fast, dc)] * 8, abs=1.0)
+    assert rows == pytest.approx([max(fast, dc)] * 8, abs=0.5)
 
 
 def test_pushing_gnd_known(tmp_path):

@@ -684,3 +684,25 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     in the run of fd1470e. The whole .ci/run of 83731e4 on a clone under a `mktemp -d` folder
     passed: faults 4 of 4, every figure as in the run of fd1470e, 1610 s and 159 CPU-minutes
     (user).
+
+## CI cost, fourth attempt
+
+94. **Pushing, tuning and the model's staircase spent most of their time waiting for a start
+    that drifted.** Cause: the 5 mV start took 6 to 7 ns to reach full swing, and the gate servo's
+    release left the frequency drifting by 0.3 to 2 MHz over nanoseconds, so each run waited
+    10 ns before its first read and bench pushing read its fast step against a step back to
+    cancel the drift (18.5 and 10.1 MHz/V on the two steps at tt, LN band 11: the drift, not the
+    pushing). Fix: a kick of 0.1 ns across the tank (benches/tb.spice, 10 mA in LN, 3 mA in LP)
+    sets about the final swing without moving the operating point (an .ic at full swing ran the
+    tail at 2.50 mA against 2.97 mA for microseconds); bench pushing runs each point twice,
+    stepping 30 mV inward from the corner's supply and back to it from 30 mV inward, so the
+    drift, alike in both, cancels, and the second run's first read against the first run's is
+    the DC figure; the model's staircase drives VTUNE through 5 ohm (through 50 ohm the 0.8 V
+    point was still 6 mV off 1.5 ns after its edge) and holds each point 1.25 ns; reltol 1e-3
+    in these three decks. Whole-macro transient a corner: pushing 661 to 297.6 ns, model 448 to
+    296.8, tuning 243 to 172.8. Runs at tt (doc/records/ci-cost-tt.md): pushing's worst 14.56 to
+    10.58 MHz/V (a tenth of the margin is 4.5), tuning's figures within 1.2 MHz and the gate
+    offset 0.40 to 0.59 mV (LN), the model's agreement 0.260 to 0.283%, its fast pushing within
+    1.6 MHz/V. A gate servo with two low-pass stages held the frequency where the released tank
+    runs (one stage held it 20 MHz high) but left each gate's average 2.3 mV off its level,
+    against 0.3 to 0.45 mV with one stage: the benches keep one stage.
