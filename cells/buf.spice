@@ -37,17 +37,8 @@ XMSN10 SN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * OUTPUT COUPLING
 * 380 fF against about 25 fF of divider input: 0.94 division; 20 MHz corner with the
 * divider's 20 kohm bias; the divider sets its own common mode (DR-4)
-XCCP SP DIVP cap_cmim w=16u l=16u
-XCCN SN DIVN cap_cmim w=16u l=16u
+* top plate to the divider, so the bottom plate's substrate capacitance loads the sources
+XCCP DIVP SP cap_cmim w=16u l=16u
+XCCN DIVN SN cap_cmim w=16u l=16u
 
-* WIRE LOADS
-* gate leads from the tank
-CWGP OUTP VSS 5f
-CWGN OUTN VSS 5f
-* source nets with the coupling bottom plates
-CWSP SP VSS 10f
-CWSN SN VSS 10f
-* routes to the divider
-CWDP DIVP VSS 5f
-CWDN DIVN VSS 5f
 .ends buf

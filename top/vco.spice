@@ -12,5 +12,6 @@ XCORE OUTP OUTN CS VTUNE VVAR B1 B0 VDD VSS PW core
 XT   CS_T E VB EN_TAIL VDD VSS tail
 XLE  E_L VSS coil_emitter
 XBI  IREF LN EN_BIAS VB VBN VDD VSS bias
-XBUF OUTP OUTN DIVP DIVN VBN VDD VSS buf
+* the buffer taps the bus at the coil's ports
+XBUF OUTP_C OUTN_C DIVP DIVN VBN VDD VSS buf
 .ends vco
