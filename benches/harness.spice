@@ -1,5 +1,5 @@
 * harness
-.subckt harness VDD VDIG VSS VT LN_S EB_S ET_S B1_S B0_S DP DN QP QN divgate=0
+.subckt harness VDD VDIG VSS VT LN_S EB_S ET_S B1_S B0_S DP DN QP QN divgate=0 irefon=1 vvaron=1
 
 * PIN BUFFERS
 * kit standard cells on VDIG, so each raw pin sees real edges and a real source impedance
@@ -10,8 +10,9 @@ XPB1 B1 B1_S VDIG VSS sg13g2_buf_2
 XPB0 B0 B0_S VDIG VSS sg13g2_buf_2
 
 * REFERENCE CURRENT
-IREF VDD IREF 100u
-RIREF VDD IREF 1meg
+* irefon 0, vvaron 0: that source off, an open (bench off)
+IREF VDD IREF {100u*irefon}
+RIREF VDD IREF {irefon > 0.5 ? 1meg : 1e15}
 
 * LOOP FILTER OUTPUT
 * rvt 1 kohm; a bench that steps Vtune inside a run may drive it through 50 ohm
@@ -23,7 +24,7 @@ CVTS VTUNE VSS {10p*(1 - vref) + 1e-18}
 * GATE BIAS SOURCE
 * stacked on VDD like VT: its level less the corner's nominal {vdd}, through 10 kohm
 BVAR VVS VSS V=v(VDD)*{vref} + {vvar - vref*vdd}
-RVAR VVS VVAR 10k
+RVAR VVS VVAR {vvaron > 0.5 ? 10k : 1e15}
 
 XDUT VDD VSS VTUNE VVAR IREF EB ET LN B1 B0 DP DN vco
 
