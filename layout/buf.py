@@ -134,6 +134,9 @@ def draw_buf():
     tap(d, "ptap1", XF - 5.0, y0 + 0.3, row1 - XF + 5.0, 1.0)
     d.box("M1", row0, y0 + 0.5, row1, units[0][1]["s"][3])
     d.label("M1", "VSS", XF - 3.0, y0 + 0.8)
+    # a second tie above the followers, strapped down their source side to the row
+    tap(d, "ptap1", XF - 4.4, y0 + YFP + 6.1, 6.0, 1.0)
+    d.box("M1", XF + 1.2, y0 + 0.6, XF + 1.5, y0 + YFP + 6.6)
     # VBN down and out to the divider's edge on Metal4, under the MIMs' column
     gl = act[-1]["g"]
     yg = (gl[1] + gl[3]) / 2
