@@ -5,7 +5,8 @@
 * The gate then holds the charge that R_b reaches only after microseconds. The fed-back
 * current is near DC, so it does not load the tank.
 * Gate nets carry the extracted core's names (xcore.xvar_gp0, the extraction's x1_n form);
-* a --schematic run names them xcore.xvar.gp0, so this file then drives an unconnected node.
+* a --schematic run names them xcore.xvar.gp0, and these lines would drive dead nodes that
+* ngspice makes silently: the benches' posts refuse such a run (meas/netnames.py).
 .param gsv=2.4m tsv=9n tsv2=1 tsv2w=6n
 VSWIN swin 0 PWL(0 1 {tsv} 1 {tsv+1n} 0 {tsv2} 0 {tsv2+0.1n} 1 {tsv2+tsv2w} 1
 + {tsv2+tsv2w+1n} 0)

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from meas import noise, values
+from meas import netnames, noise, values
 from meas.wave import MeasError, drift, frequency, read_table, swing_ppd, whole_cycles
 
 F_M = 1e6                      # offset (Hz)
@@ -94,6 +94,7 @@ def gate_noise(run, vt, segment):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    netnames.require(run, "post_phase_noise")
     temp_k = noise.kelvin(float(os.environ.get("SIGNOFF_TEMP", "27")))
     got = {}
     for ln, mode in MODES.items():

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from meas import values
+from meas import netnames, values
 from meas.wave import MeasError, frequency, read_table
 
 MODES = {"1": "ln", "0": "lp"}
@@ -49,6 +49,7 @@ def point(run, ln, band, vt):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    netnames.require(run, "post_pushing")
     got = {}
     for ln, mode in MODES.items():
         for band in BANDS:

@@ -2,13 +2,14 @@
 import os
 import sys
 
-from meas import values
+from meas import netnames, values
 from meas.post_pushing import BANDS, MODES, WINDOWS, read, slope
 from meas.wave import MeasError
 
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    netnames.require(run, "post_pushing_gnd")
     got = {}
     for ln, mode in MODES.items():
         for band in BANDS:

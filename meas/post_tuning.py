@@ -7,7 +7,7 @@ frequency at Vtune 1.0 V (most varactor capacitance) to that at 0.2 V.
 import os
 import sys
 
-from meas import values
+from meas import netnames, values
 from meas.wave import MeasError, cycle_frequency, drift, frequency, read_table, whole_cycles
 
 T0, T1 = 11.1e-9, 15.1e-9      # settled window; the deck releases the gates at 10 ns
@@ -40,6 +40,7 @@ def point(run, ln, band, vt):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    netnames.require(run, "post_tuning")
     f, got = {}, {}
     worst_off, worst_drift = {}, {}
     for ln, mode in MODES.items():

@@ -2,6 +2,7 @@
 figure printed (design review DR-8), and two of them give a known answer on synthetic input."""
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -27,6 +28,9 @@ POSTS = {
 
 
 def run_post(module, folder):
+    # the run's deck and cells as an extracted run leaves them (meas.netnames reads them)
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(os.path.join(ROOT, "tests", "cases", "netnames", "extracted", name), folder)
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
     return subprocess.run([sys.executable, "-m", f"meas.{module}"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)

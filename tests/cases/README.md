@@ -25,3 +25,8 @@ read_table must refuse with the file's name and the cause:
 `model_tr_garbled.dat`: a table in the form of bench model's transistor runs (`tr-*.txt`,
 the columns of benches/model_tran.sp) with a letter O in a cell; tests/test_model.py
 expects its read to fail.
+
+`netnames/`: a run folder's deck and cells as signoff leaves them, cut down to the nets that
+benches/gate_start.spice names. In `extracted/` the core is flat as Magic extracts it
+(xvar_gp0); in `schematic/` the varactor is an instance (xvar.gp0), where meas/netnames.py
+must name the gate nets as dead. tests/test_posts.py runs every post on the extracted pair.
