@@ -58,7 +58,7 @@ come from `vco_ctrl` (40 MHz reference clock; sequence in the control section be
 | Loop filter capacitance to VDD | at least 10 pF | the varactors' n-well junction to the substrate (about 150 fF, an estimate carried in the benches) leaves 1.5% of a supply step on VTUNE at 10 pF (DR-19); more capacitance lowers it in proportion |
 | VVAR | a source stacked on VDD, VDD - 1.2 V, through 10 kohm or less | keeps V_GW at a given Vtune the same at every supply (DR-20) |
 | IREF | 100 uA into the pin from a source of 1 Mohm or more | the tail current is 30 (LN) or 15 (LP) times IREF |
-| Power-down | EN_TAIL low first, then EN_BIAS low: the mirror and the tail turn off | the power-down current is not benched |
+| Power-down | EN_TAIL low first, then EN_BIAS low: the mirror and the tail turn off; the IREF and VVAR sources off | VDD current 0.024 uA at tt and 1.15 uA at ff_hot, 105 C (bench off, five corners, core, tail and buffer extracted, bias schematic; budget 1 uA at 27 C, 10 uA at 105 C); a VVAR source left on adds the gate ladder's 0.9 to 1.2 uA |
 | Supply falling | a loop filter on VDD pulls VTUNE below VSS when the rail falls faster than the loop follows, which forward-biases the varactors' n-wells; the loop must give VTUNE a discharge path or clamp (DR-21) | |
 | Enable sequence | EN_BIAS, then EN_TAIL no sooner than 24 us later (the tail current within 1%, DR-10) | `vco_ctrl` counts 960 reference cycles |
 | Mode change | EN_TAIL low, LN, then 24 us before EN_TAIL; a band change needs only 200 ns low | the bias filter re-settles after a mode change |

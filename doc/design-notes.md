@@ -684,3 +684,64 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     in the run of fd1470e. The whole .ci/run of 83731e4 on a clone under a `mktemp -d` folder
     passed: faults 4 of 4, every figure as in the run of fd1470e, 1610 s and 159 CPU-minutes
     (user).
+
+## Buffer drawn, off state, two repairs
+
+87. **The buffer drawn; its wire loads give way to its extraction.** `layout/buf.py` (architecture
+    9.1): the two followers (40/0.13 um, ten fingers) turned so that their gates face the bus
+    taps at the coil's ports, where the buffer now takes the tank (OUTP_C, OUTN_C; it took the
+    bus inside the wiring's R and L before); the twenty 2/1 um sinks as one row ABBA x 5
+    between two dummies, gates on one VBN line; the coupling MIMs (16 x 16 um) in a column at
+    the row's end, top plates on DIVP and DIVN at the right edge; a tie row under the row and a
+    second tie above the followers (LU.b 6.3 um; 13.3 with the row alone). 102.6 x 37.5 um. The
+    extraction puts 11 to 13 fF on each source node to VSS and 5.4 fF to VDD (10 fF estimated),
+    6.0 and 3.9 fF on the gate leads (5), 2.0 fF on the outputs (5). `signoff run
+    signoff/buf.toml`: DRC clean, LVS match, row buf_main 603.1 mVppd worst (LP, ff_hot; LN
+    1125.7 to 1160.6). Bench osc at tt, macro configuration (core, tail, buffer extracted, bias
+    schematic), buffer extracted against its schematic with the old loads at the old taps:
+
+    | tt | Before | After |
+    |---|---|---|
+    | swing at the divider, LN / LP (mVppd) | 1197.9 / 632.0 | 1160.6 / 612.3 |
+    | f0, LN / LP (GHz) | 2.3644 / 2.3773 | 2.3633 / 2.3763 |
+    | VDD current, LN / LP (mA, bench current) | 4.7985 / 3.3327 | 4.8003 / 3.3329 |
+
+    The swing loses 3.1%; the worst corner of row main was 536.7 mVppd at ff_hot_lowv before,
+    not rerun here.
+88. **The off state benched (architecture 9.3, DR-29).** Bench off: the macro's VDD current
+    with EN_BIAS and EN_TAIL low and the IREF and VVAR sources off, read over 20 to 40 us of
+    backward-Euler transients; rshunt's share from a run at twice its value. `signoff sim` at
+    the five corners (core, tail, buffer extracted, bias schematic):
+
+    | Corner | VDD current off (uA) | rshunt's share (uA) | VVAR held: VDD current / ladder (uA) |
+    |---|---|---|---|
+    | tt | 0.0236 | 0.0002 | 1.044 / 1.021 |
+    | ss_cold | 0.0015 | 0.0002 | 0.892 / 0.891 |
+    | ss_cold_highv | 0.0025 | 0.0002 | 1.203 / 1.201 |
+    | ff_hot | 1.146 | 0.0002 | 2.317 / 1.174 |
+    | ff_hot_lowv | 1.060 | 0.0002 | 1.928 / 0.871 |
+
+    Rows off_current_27 (1 uA; tt and the -40 C corners) and off_current_105 (10 uA; the two
+    105 C corners) hold with margins of 42 and 8.7 times. A VVAR source left on adds the gate
+    ladder, VDD less VVAR over its 1.2 Mohm.
+89. **A schematic run drove the gate servo's dead nodes silently** (the rest of note 51).
+    Cause: ngspice makes a node of any name it does not know. benches/gate_start.spice names
+    the extracted core's nets (xcore.xvar_gp0); in a `--schematic` run those nets are
+    xcore.xvar.gp0, so the servo drove eight nodes that nothing else connects, the gates
+    settled on R_b alone, and the benches printed figures. Fix: `meas/netnames.py` holds every
+    dotted name on a deck's top level (elements and .control) to the run's netlist, each
+    instance path through its subcircuits; the posts of tuning, phase_noise, pushing and
+    pushing_gnd call it first and exit 1 naming the dead nets (tests/test_netnames.py). Run:
+    `signoff sim signoff/records/vco.toml pushing_gnd --corner tt --schematic` fails, its post
+    naming the six gate and two tap nets; the same bench extracted passes (175.3 to 274.7
+    MHz/V, 182.8 to 284.0 in the record made with the buffer's schematic). Bench model's
+    transistor deck carries its own copy of the servo and is not covered yet.
+90. **The npn13G2 limiter's NaN at the operating point is not the point reached.** Bench osc's
+    log says "The temperature limiting function received NaN" before gmin stepping completes,
+    at every corner and in both modes. Cause: an iterate on the way gives the self-heating
+    limiter a NaN; the message shows once a process. The start stays as it is. Bench op_check
+    (records, doc/records/op-check.md) compares osc's starting point with the end of a
+    power-up sweep of VDD from 0 in 10 mV steps: the same tail current within 38 ppm and VB
+    within 5.6 uV at the five corners, both modes; the settled current lies 0.07 to 0.26% above
+    it (the tail 0.1 to 0.45 K warmer while the tank swings). Source stepping alone fails
+    with NaN at every node.
