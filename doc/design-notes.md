@@ -694,7 +694,7 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     between two dummies, gates on one VBN line; the coupling MIMs (16 x 16 um) in a column at
     the row's end, top plates on DIVP and DIVN at the right edge; a tie row under the row and a
     second tie above the followers (LU.b 6.3 um; 13.3 with the row alone). 102.6 x 37.5 um. The
-    extraction puts 11 to 13 fF on each source node to VSS and 5.4 fF to VDD (10 fF estimated),
+    extraction puts 11 to 13 fF on each source node to VSS and 5.5 fF to VDD (10 fF estimated),
     6.0 and 3.9 fF on the gate leads (5), 2.0 fF on the outputs (5). `signoff run
     signoff/buf.toml`: DRC clean, LVS match, row buf_main 603.1 mVppd worst (LP, ff_hot; LN
     1125.7 to 1160.6). Bench osc at tt, macro configuration (core, tail, buffer extracted, bias
@@ -738,8 +738,8 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     transistor deck carries its own copy of the servo and is not covered yet.
 90. **The npn13G2 limiter's NaN at the operating point is not the point reached.** Bench osc's
     log says "The temperature limiting function received NaN" before gmin stepping completes,
-    at every corner and in both modes. Cause: an iterate on the way gives the self-heating
-    limiter a NaN; the message shows once a process. The start stays as it is. Bench op_check
+    at every corner (in both modes at tt, each run alone). Cause: an iterate on the way gives
+    the self-heating limiter a NaN; the message shows once a process. The start stays as it is. Bench op_check
     (records, doc/records/op-check.md) compares osc's starting point with the end of a
     power-up sweep of VDD from 0 in 10 mV steps: the same tail current within 38 ppm and VB
     within 5.6 uV at the five corners, both modes; the settled current lies 0.07 to 0.26% above
