@@ -48,3 +48,37 @@ ports and the core.
 
 The buffer taps the bus at the top edge, beside the coil's ports. The script also builds with two
 and with four varactor segments a side, DRC-clean (scratch builds; their LVS waits for a netlist).
+
+## Buffer
+
+`layout/buf.py` draws `buf` (`make gds`, after `core`, whose top edge it checks) in the core's
+coordinates, right above the core's top edge, 102.6 x 37.5 um.
+
+![buf](plots/buf_layout.png)
+
+The two followers (40/0.13 um, ten fingers each) are turned so that their gates face the bus:
+OUTP reaches the upper one on Metal3 (34.9 um, 3.1 ohm, 30 pH), OUTN the lower one on Metal4
+(12.4 um, 1.1 ohm, 8 pH), both from TopMetal1 pads at the coil's ports. Their drains go up a
+Metal3 VDD bar. The twenty 2/1 um sinks sit in one row, A B B A five times (A on SP, B on SN)
+between two dummies whose gates sit on VSS, over a contacted tie row; their gates share one
+Metal1 VBN line, which leaves on Metal4 under the MIMs toward the divider's edge. SP and SN run
+on Metal3 over the row, 2 um apart (side by side at 0.3 um they held 10 fF to each other). The
+coupling MIMs (16 x 16 um) stand in a column at the row's end, bottom plates on the sources, top
+plates on DIVP and DIVN, which leave on TopMetal1 at the right edge (3 um, 1 pH). A second tie
+above the followers, strapped down their source side, brings LU.b from 13.3 to 6.3 um.
+
+| Port | Layer, place |
+|---|---|
+| OUTP, OUTN | TopMetal1, bottom edge, on the bus lines' ends at the coil's ports |
+| DIVP, DIVN | TopMetal1, right edge |
+| VBN | Metal1 (the sinks' gate line) |
+| VDD | Metal3 (the drains' bar) |
+| VSS | Metal1 (the tie row) |
+
+| Check | buf | Source |
+|---|---|---|
+| DRC (kit deck) | 0 errors | `signoff run signoff/buf.toml` |
+| LVS | match | same |
+| LU.b, largest N+ to tie distance (<= 20 um) | 6.3 | `layout/rules.py`, bench layout_rules |
+| Wide-metal spacing violations (0) | 0 | same |
+| Extracted to VSS: sources, gate leads, outputs | 11.1-13.1, 3.9-6.0, 2.0 fF | Magic, capacitance only |
