@@ -5,7 +5,7 @@ xh.xdut.xcore.xvar_gp0 (the extracted core's form) in a --schematic run, where t
 xh.xdut.xcore.xvar.gp0, drives or reads a node that nothing else connects, and the run goes
 on. require() fails a bench whose deck names such a net: each dotted name on a line outside
 the subcircuits (elements and .control alike) must be a port or net of the subcircuit its
-instance path reaches.
+instance path reaches. A path into a kit device is taken as it stands.
 """
 
 import os
@@ -105,8 +105,9 @@ class Netlist:
         if name in self.nets.get(scope, ()):
             return True
         for inst, sub in self.insts.get(scope, {}).items():
-            if name.startswith(inst + ".") and sub in self.nets:
-                if self.resolves(name[len(inst) + 1:], sub):
+            if name.startswith(inst + "."):
+                # inside a kit device (npn13G2's thermal node t): the kit's library is not read
+                if sub not in self.nets or self.resolves(name[len(inst) + 1:], sub):
                     return True
         return False
 

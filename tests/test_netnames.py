@@ -35,6 +35,13 @@ def test_branch_and_longer_names_are_not_nets():
     assert not nl.resolves("xh.xdut.xcore.xvar_gp0.x")
 
 
+def test_kit_device_nodes_are_taken():
+    # X0 is the kit's sg13_lv_pmos, whose subcircuit the run does not hold
+    nl = netnames.Netlist(os.path.join(CASES, "extracted", "run.sp"))
+    assert nl.resolves("xh.xdut.xcore.x0.d")
+    assert not nl.resolves("xh.xdut.xcore.x9.d")
+
+
 def test_missing_include_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "extracted", "run.sp"), tmp_path / "run.sp")
     with pytest.raises(MeasError, match="cells.spice cannot be read"):
