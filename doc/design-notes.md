@@ -706,8 +706,8 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     | f0, LN / LP (GHz) | 2.3644 / 2.3773 | 2.3633 / 2.3763 |
     | VDD current, LN / LP (mA, bench current) | 4.7985 / 3.3327 | 4.8003 / 3.3329 |
 
-    The swing loses 3.1%; the worst corner of row main was 536.7 mVppd at ff_hot_lowv before,
-    not rerun here.
+    The swing loses 3.1%. Row main's worst corner, ff_hot_lowv (LP): 519.9 mVppd, from 536.7 in
+    the run of fd1470e; ss_cold_highv 701.9 (bench osc, `signoff sim`, same netlists).
 88. **The off state benched (architecture 9.3, DR-29).** Bench off: the macro's VDD current
     with EN_BIAS and EN_TAIL low and the IREF and VVAR sources off, read over 20 to 40 us of
     backward-Euler transients; rshunt's share from a run at twice its value. `signoff sim` at
