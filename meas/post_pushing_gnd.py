@@ -2,7 +2,7 @@
 import os
 import sys
 
-from meas import values
+from meas import netnames, values
 from meas.post_pushing import BANDS, MODES, read, slope
 from meas.wave import MIN_CYCLES, MeasError
 
@@ -12,6 +12,7 @@ WINDOWS = ((11.1e-9, 14.1e-9), (17.5e-9, 20.5e-9))
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    netnames.require(run, "post_pushing_gnd")
     got = {}
     for ln, mode in MODES.items():
         for band in BANDS:
