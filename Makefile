@@ -97,8 +97,9 @@ crossings: deps pex model
 
 # PHASE-NOISE SWEEP, OUTSIDE CI
 # Full Vtune sweep of bench phase_noise at one corner, recorded against CI's three points
-# in doc/records/ (failures too). About 30 CPU-minutes a corner on the schematic. signoff sim
-# exits non-zero on a missed row but leaves its tables; the post scripts fail on a missing one.
+# in doc/records/ (failures too): 72 transients and their slope fixtures, about three times
+# the bench's CPU time. signoff sim exits non-zero on a missed row but leaves its tables; the
+# post scripts fail on a missing one.
 PN_SWEEP := 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
 PN_CI := build/signoff/vco.sim.phase_noise/spec/phase_noise/$(CORNER)
 PN_DIR := work/pn-sweep-$(CORNER)

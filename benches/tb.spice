@@ -4,9 +4,10 @@
 * lnp: 1 low noise, 0 low power. vref: 1 VTUNE and VVAR stacked on VDD (the application
 * condition), 0 held to ground. sdc/sstep: the supply starts at, or steps by (at tvdd, 1 ns
 * edge, and back at tvdd2), pstep. iinj: test current per 1.5 mA of the mode's tail current, drawn from CS at
-* tinj. dvt: Vtune step at tvt.
+* tinj. dvt: Vtune step at tvt. macro: 0 leaves the macro and its test current out, so that
+* a bench's fixtures run alone on the same supplies and pins.
 .param lnp=1 b1=0 b0=1 vt=0.6 vvar=0 vref=1 rvt=1k dvt=0 tvt=1 et0=1 ten=1 sdc=0 sstep=0 tvdd=1
-+ iinj=0 tinj=1 tvdd2=2
++ iinj=0 tinj=1 tvdd2=2 macro=1
 * 30 mV inward from the corner's supply, never outside 1.14-1.26 V (DR-7)
 .param pstep={vdd < 1.19 ? 0.03 : -0.03}
 
@@ -28,9 +29,11 @@ VET ets 0 PWL(0 {et0*vdig} {ten} {et0*vdig} {ten+0.1n} {vdig})
 VB1 b1s 0 {b1*vdig}
 VB0 b0s 0 {b0*vdig}
 
+.if (macro == 1)
 XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
 
 * TEST CURRENT
 * injected at the macro's CS net; bench phase_noise checks that the pair's current moved
 VIINJ xh.xdut.cs ninj 0
 IINJ ninj 0 PWL(0 0 {tinj} 0 {tinj+0.5n} {iinj*(1+lnp)})
+.endif

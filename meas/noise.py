@@ -235,6 +235,55 @@ def varactor_bias_dbc_hz(f_m, kvco, r_b, c_g, temp_k):
     return fm_dbc_hz(f_m, math.sqrt(2.0) * 0.5 * kvco * v_n)
 
 
+def segment_slopes(kvco, dc_segments, dc_vtune):
+    """Each varactor segment's frequency slope K_i (Hz/V) from the slope fixture:
+
+        K_i = Kvco * (dC/dV_i) / (dC/dVtune)
+
+    kvco the transient's settled Kvco (Hz/V, signed), dc_segments each segment's capacitance
+    slope against its gates' bias (F/V) and dc_vtune the same fixture's slope against Vtune
+    over the transient's own Vtune step. The fixture (the varactor alone, driven at the tank's
+    amplitude) reads the slopes about 10 to 25% high; the ratio to its own Vtune slope carries
+    only their shares, and the transient's Kvco their scale.
+    """
+    fn = "segment_slopes"
+    kvco = _real("kvco (Hz/V)", kvco, fn)
+    dc_vtune = _real("dc_vtune (F/V)", dc_vtune, fn)
+    if isinstance(dc_segments, (str, bytes)) or not hasattr(dc_segments, "__iter__"):
+        raise MeasError(f"{fn}: expects a list of capacitance slopes, got {dc_segments!r}")
+    dc = [_real(f"dc_segments[{k}]", x, fn) for k, x in enumerate(dc_segments)]
+    if not dc:
+        raise MeasError(f"{fn}: no segments given")
+    scale = max(abs(x) for x in dc)
+    if abs(dc_vtune) <= 1e-3 * scale:
+        raise MeasError(f"{fn}: the fixture's Vtune slope {dc_vtune:.3g} F/V is too small "
+                        f"against its segments' (up to {scale:.3g} F/V) to scale them by")
+    return [kvco * x / dc_vtune for x in dc]
+
+
+def gate_bias_dbc_hz(f_m, slopes, v_gates):
+    """Varactor gate-bias noise, dBc/Hz: each segment's gate noise v_i (V/rtHz, the mean of
+    its two sides, one-sided) moves the frequency through its own slope K_i (Hz/V, either
+    sign); the segments' bias paths are uncorrelated, so
+
+        S_f = sum_i K_i^2 v_i^2,   L = 10 log10[ S_f / (2 f_m^2) ]
+
+    Where the slopes differ in sign, the summed Kvco on the noisiest gate is no bound.
+    """
+    fn = "gate_bias_dbc_hz"
+    for name, x in (("slopes", slopes), ("v_gates", v_gates)):
+        if isinstance(x, (str, bytes)) or not hasattr(x, "__iter__"):
+            raise MeasError(f"{fn}: {name} must be a list, got {x!r}")
+    k = [_real(f"slopes[{n}]", x, fn) for n, x in enumerate(slopes)]
+    v = [_positive(f"v_gates[{n}] (V/rtHz)", x, fn) for n, x in enumerate(v_gates)]
+    if not k or len(k) != len(v):
+        raise MeasError(f"{fn}: {len(k)} slopes for {len(v)} gate noises")
+    s_f = math.sqrt(sum((a * b) ** 2 for a, b in zip(k, v)))
+    if s_f == 0:
+        raise MeasError(f"{fn}: every segment's slope is zero; the fixture did not move")
+    return fm_dbc_hz(f_m, s_f)
+
+
 def ampm_dbc_hz(f_m, k_i, i_n):
     """Amplitude-to-phase conversion of a noise current near f0 through current pushing,
     dBc/Hz:

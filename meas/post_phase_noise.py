@@ -6,11 +6,13 @@ transient runs (doc/phase-noise.md). Reads what benches/phase_noise.sp wrote in 
   pn-gate-<vt>-<k>.txt                       noise of segment k's gate (mean of both sides)
   pn-pair-noise-<ln>-<k>.txt, pn-pair-gm-<ln>.txt  one pair device at half and all of the tail current
   pn-tran-<ln>-<band>-<vt>.txt               oscillation, test current, Vtune step
+  pn-slope-<ln>-<band>-<vt>.txt              slope fixture: varactor currents at the same amplitude
 For each mode and band the estimate at each Vtune is the power sum of five contributors
 (tank loss with the pair's excess factor, the amplitude-to-phase part of the same noise through
 K_I, tail noise near 2f0, upconverted tail noise at 1 MHz through K_I, varactor gate-bias noise
-through Kvco); the pair's gamma comes from the kit's model; the worst Vtune is printed as
-pn_<mode>_dbc_hz, with its contributors. The Vtune source's noise per kohm is printed apart.
+through each segment's own slope); the pair's gamma comes from the kit's model; the worst Vtune
+is printed as pn_<mode>_dbc_hz, with its contributors. Each segment's slope is printed at every
+point; the Vtune source's noise per kohm is printed apart.
 """
 import math
 import os
@@ -24,9 +26,12 @@ from meas.wave import MeasError, drift, frequency, read_table, swing_ppd, whole_
 F_M = 1e6                      # offset (Hz)
 F_GAMMA = 100e6                # pair device's drain noise read above its flicker corner
 L_DIFF = 2.5e-9                # differential inductance of the tank coil model (top/coil_tank.spice)
-W1 = (11.1e-9, 14.1e-9)        # settled, before the test-current step at 14.5 ns
-W2 = (17.5e-9, 20.5e-9)        # 3 to 6 ns after it, before the Vtune step at 21 ns
-W3 = (29.5e-9, 32.5e-9)        # after the Vtune step, gates held again 21-28 ns
+W1 = (6.75e-9, 9.25e-9)        # settled, before the test-current step at 9.25 ns
+W2 = (12.25e-9, 14.75e-9)      # 3 to 5.5 ns after it, before the Vtune step at 14.75 ns
+W3 = (16.25e-9, 18.75e-9)      # 1.5 to 4 ns after the Vtune step, gates held
+READ_CYCLES = 4                # a 2.5 ns window holds 4 whole cycles down to 2.0 GHz
+W_SLOPE = (4.5e-9, 7.0e-9)     # slope fixture, its gates settled by 4 ns
+DG = 20e-3                     # V; the slope fixture moves each segment's gates by +-dg
 MIN_MOVE = 0.75                # least share of the test current the pair's current must show
 MIN_DVT = 0.03                 # V; the deck steps Vtune 50 mV
 MODES = {"1": "ln", "0": "lp"}
@@ -60,7 +65,7 @@ def current_step(t, i_pair, i_inj, vd, w1, w2):
     MIN_MOVE of the injected step. Means are taken over whole cycles of vd."""
     means = []
     for t0, t1 in (w1, w2):
-        c0, c1 = whole_cycles(t, vd, t0, t1)
+        c0, c1 = whole_cycles(t, vd, t0, t1, READ_CYCLES)
         means.append((drift(t, i_pair, c0, c1).mean, drift(t, i_inj, c0, c1).mean))
     d_pair = means[1][0] - means[0][0]
     d_inj = means[1][1] - means[0][1]
@@ -77,16 +82,43 @@ def oscillation(path):
     settled Kvco (Hz/V) beside the point."""
     d = read_table(path, [OUTP, OUTN, L1, L2, IINJ, VTUNE])
     t, vd = d["time"], d[OUTP] - d[OUTN]
-    f1 = frequency(t, vd, *W1)
-    f2 = frequency(t, vd, *W2)
-    f3 = frequency(t, vd, *W3)
-    amp = 0.5 * swing_ppd(t, vd, *W1)
+    f1 = frequency(t, vd, *W1, READ_CYCLES)
+    f2 = frequency(t, vd, *W2, READ_CYCLES)
+    f3 = frequency(t, vd, *W3, READ_CYCLES)
+    amp = 0.5 * swing_ppd(t, vd, *W1, READ_CYCLES)
     d_i, i_pair = current_step(t, pair_current(t, d[L1], d[L2]), d[IINJ], vd, W1, W2)
     v2 = drift(t, d[VTUNE], *W2).mean
     v3 = drift(t, d[VTUNE], *W3).mean
     if abs(v3 - v2) < MIN_DVT:
         raise MeasError(f"{path}: Vtune step {v3 - v2:.4f} V is missing or too small")
     return f1, amp, i_pair, (f2 - f1) / d_i, (f3 - f2) / (v3 - v2)
+
+
+def capacitance(t, vd, i, w):
+    """Capacitance (F) of a branch driven by vd that draws i: the fundamental's admittance
+    over whole cycles of vd in window w, its imaginary part over omega."""
+    c0, c1 = whole_cycles(t, vd, *w, READ_CYCLES)
+    f = frequency(t, vd, *w, READ_CYCLES)
+    tt = np.linspace(c0, c1, 4000, endpoint=False)
+    ph = np.exp(-2j * math.pi * f * tt)
+    y = np.mean(np.interp(tt, t, i) * ph) / np.mean(np.interp(tt, t, vd) * ph)
+    return y.imag / (2.0 * math.pi * f)
+
+
+def fixture_slopes(path, vt):
+    """The slope fixture's capacitance slopes: against Vtune over the transient's own step,
+    and against each segment's gates (+-DG, central)."""
+    names = ["ib", "iv"] + [f"i{s}{k}" for k in SEGMENTS for s in "ud"]
+    d = read_table(path, ["v(slp)", "v(sln)"] + names)
+    t, vd = d["time"], d["v(slp)"] - d["v(sln)"]
+    c = {n: capacitance(t, vd, d[n], W_SLOPE) for n in names}
+    dc_vtune = (c["iv"] - c["ib"]) / dvt_of(vt)
+    return dc_vtune, [(c[f"iu{k}"] - c[f"id{k}"]) / (2.0 * DG) for k in SEGMENTS]
+
+
+def dvt_of(vt):
+    """The deck's Vtune step: 50 mV toward mid-range."""
+    return -0.05 if float(vt) > 0.7 else 0.05
 
 
 def pair_gamma(run, ln, temp_k):
@@ -126,14 +158,16 @@ def main():
             try:
                 for vt in VTS:
                     tag = f"{ln}-{band}-{vt}"
-                    v_g = max(gate_noise(run, vt, k) for k in SEGMENTS)
+                    v_g = [gate_noise(run, vt, k) for k in SEGMENTS]
                     f0, amp, i_tail, k_i, kvco = oscillation(os.path.join(run, f"pn-tran-{tag}.txt"))
+                    dc_vt, dc_seg = fixture_slopes(os.path.join(run, f"pn-slope-{tag}.txt"), vt)
+                    k_seg = noise.segment_slopes(kvco, dc_seg, dc_vt)
                     i_2f0 = at(hf["frequency"], hf["onoise_spectrum"], 2 * f0, "tail noise at 2f0")
                     # loaded tank from the current-limited amplitude: reads R_p low where the
                     # swing is voltage-limited, which reads the tank term high (safe side)
                     r_p = math.pi * amp / (2.0 * i_tail)
                     q = r_p / (2.0 * math.pi * f0 * L_DIFF)
-                    pts[float(vt)] = dict(r_p=r_p, q=q, v_g=v_g, f0=f0, amp=amp,
+                    pts[float(vt)] = dict(r_p=r_p, q=q, v_g=v_g, f0=f0, amp=amp, k_seg=k_seg,
                                           i_tail=i_tail, k_i=k_i, i_2f0=i_2f0, kvco=abs(kvco))
             except MeasError as err:
                 print(f"post_phase_noise: {mode} band {band}: {err}", file=sys.stderr)
@@ -152,8 +186,7 @@ def main():
                     "tail2f0": noise.tail_2f0_dbc_hz(F_M, p["f0"], p["q"], p["r_p"],
                                                      p["amp"], p["i_2f0"]),
                     "taillf": noise.tail_lf_dbc_hz(F_M, p["k_i"], i_lf),
-                    # the noisiest segment's gate taken to carry the whole Kvco: a bound
-                    "varactor": noise.fm_dbc_hz(F_M, kvco * p["v_g"]),
+                    "varactor": noise.gate_bias_dbc_hz(F_M, p["k_seg"], p["v_g"]),
                 }
                 total = noise.total_dbc_hz(list(parts.values()))
                 vtune_1k = noise.fm_dbc_hz(F_M, kvco * math.sqrt(4 * noise.K_B * temp_k * 1e3))
@@ -161,6 +194,9 @@ def main():
                     worst = (total, v, parts, kvco, p, vtune_1k)
             total, v, parts, kvco, p, vtune_1k = worst
             tag = f"{mode}_{band}"
+            for vt, q in sorted(pts.items()):
+                for k, k_i in zip(SEGMENTS, q["k_seg"]):
+                    values.emit(f"kseg{k}_{tag}_vt{round(vt * 10):02d}_mhz_v", k_i / 1e6)
             values.emit(f"est_worst_vtune_{tag}_v", v)
             for name, level in parts.items():
                 values.emit(f"est_{name}_{tag}_dbc_hz", level)

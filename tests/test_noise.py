@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from meas.noise import (K_B, TAIL_2F0_GAIN, ampm_dbc_hz, channel_gamma, excess_factor,
-                        fm_dbc_hz, gate_bias_noise, kelvin, suppression_db, tail_2f0_dbc_hz,
-                        tail_lf_dbc_hz, tank_dbc_hz, total_dbc_hz, varactor_bias_dbc_hz)
+                        fm_dbc_hz, gate_bias_dbc_hz, gate_bias_noise, kelvin, segment_slopes,
+                        suppression_db, tail_2f0_dbc_hz, tail_lf_dbc_hz, tank_dbc_hz,
+                        total_dbc_hz, varactor_bias_dbc_hz)
 from meas.wave import MeasError
 
 # One operating point used throughout: f0 = 2.44 GHz, f_m = 1 MHz, loaded Q = 10,
@@ -230,6 +231,52 @@ def test_varactor_bias_by_hand(kvco):
     # 2 pi f_m R_b C_g = 37.6991; v_n^2 = 3.31356e-14 / (1 + 37.6991^2) = 2.32984e-17;
     # S_f = 2 (225e6)^2 * 2.32984e-17 = 2.35897 Hz^2/Hz; / (2 * 1e12) -> -119.283 dBc/Hz.
     assert varactor_bias_dbc_hz(1e6, kvco, 2e6, 3e-12, 300.0) == pytest.approx(-119.283, abs=1e-3)
+
+
+# ------------------------------------------------------------------ gate-bias term, per segment
+
+def test_gate_bias_per_segment_by_hand():
+    # Segment slopes measured on the extracted core (tt, LN, band 11), 4.8 nV/rtHz a segment.
+    # Vtune 0.2 V: 119, 20.6, -62.3 MHz/V; sum of K_i^2 = 14161 + 424.36 + 3881.29 = 18466.65
+    # (MHz/V)^2; S_f = 18466.65e12 * 2.304e-17 = 0.425472 Hz^2/Hz; / 2e12 -> -126.7215 dBc/Hz.
+    v = [4.8e-9] * 3
+    assert gate_bias_dbc_hz(1e6, [119e6, 20.6e6, -62.3e6], v) == pytest.approx(-126.7215, abs=1e-3)
+    # Vtune 0.6 V: 124, 152, 82 MHz/V; 45204e12 * 2.304e-17 = 1.04150; / 2e12 -> -122.8338.
+    assert gate_bias_dbc_hz(1e6, [124e6, 152e6, 82e6], v) == pytest.approx(-122.8338, abs=1e-3)
+
+
+def test_gate_bias_summed_slope_is_no_bound():
+    # Slopes of either sign: their sum (77.3 MHz/V) on one gate reads 5 dB under the
+    # per-segment sum, (77.3e6 * 4.8e-9)^2 / 2e12 = 6.88356e-14 -> -131.6219 dBc/Hz.
+    v = [4.8e-9] * 3
+    summed = fm_dbc_hz(1e6, 77.3e6 * 4.8e-9)
+    assert summed == pytest.approx(-131.6219, abs=1e-3)
+    assert gate_bias_dbc_hz(1e6, [119e6, 20.6e6, -62.3e6], v) > summed + 4.8
+
+
+def test_gate_bias_one_segment_is_fm():
+    assert gate_bias_dbc_hz(1e6, [0.0, -100e6, 0.0], [1e-9, 5e-9, 1e-9]) == pytest.approx(
+        fm_dbc_hz(1e6, 100e6 * 5e-9), abs=1e-9)
+
+
+def test_segment_slopes_by_hand():
+    # Kvco 100 MHz/V; the fixture's Vtune slope -1 pF/V and its segments' -2, 0.5, 1 pF/V:
+    # K_i = 100 MHz/V * dC_i / dC_vtune = 200, -50, -100 MHz/V.
+    got = segment_slopes(100e6, [-2e-12, 0.5e-12, 1e-12], -1e-12)
+    assert got == pytest.approx([200e6, -50e6, -100e6], rel=1e-12)
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: segment_slopes(100e6, [1e-12, 1e-12], 1e-16), "too small"),
+    (lambda: segment_slopes(100e6, [], 1e-12), "no segments"),
+    (lambda: segment_slopes(float("nan"), [1e-12], 1e-12), "kvco .* nan"),
+    (lambda: gate_bias_dbc_hz(1e6, [1e6, 2e6], [1e-9]), "2 slopes for 1"),
+    (lambda: gate_bias_dbc_hz(1e6, [0.0, 0.0], [1e-9, 1e-9]), "did not move"),
+    (lambda: gate_bias_dbc_hz(1e6, [1e6], [-1e-9]), "positive"),
+])
+def test_slope_input_fails_clearly(call, words):
+    with pytest.raises(MeasError, match=words):
+        call()
 
 
 # ------------------------------------------------------------------ sum

@@ -10,7 +10,8 @@ import pytest
 
 from meas.post_headroom import knee
 from meas.noise import K_B
-from meas.post_phase_noise import current_step, pair_current, pair_gamma
+from meas.post_phase_noise import (capacitance, current_step, fixture_slopes, pair_current,
+                                   pair_gamma)
 from meas.wave import MeasError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -24,7 +25,7 @@ POSTS = {
     "post_current": ["cur-1.txt", "cur-0.txt"],
     "post_tail_noise": ["tn-res-1.txt", "tn-plain-1.txt", "tn-lf-1.txt"],
     "post_phase_noise": ["pn-tail-lf-1.txt", "pn-tail-hf-1.txt", "pn-gate-0.2-0.txt", "pn-tran-1-00-0.2.txt",
-                         "pn-pair-noise-1-1.txt", "pn-pair-gm-1.txt"],
+                         "pn-pair-noise-1-1.txt", "pn-pair-gm-1.txt", "pn-slope-1-00-0.2.txt"],
 }
 
 
@@ -132,6 +133,45 @@ def test_missing_test_current_fails():
     with pytest.raises(MeasError, match="missing"):
         current_step(t, pair_current(t, i_l1, i_l2), 0 * i_inj, vd, (11.5e-9, 17.5e-9),
                      (21e-9, 27e-9))
+
+
+# ------------------------------------------------------------------ phase_noise: slope fixture
+
+def write_slope(path, caps, amp=1.0, g=1e-4):
+    """The slope fixture's table: a 2.4 GHz drive of differential peak amp and, for each name
+    in caps, the differential current of capacitance caps[name] with a conductance g beside it."""
+    t = np.arange(0.0, 7.001e-9, 2e-12)
+    w = 2 * math.pi * 2.4e9
+    vd = amp * np.sin(w * t)
+    names = list(caps)
+    with open(path, "w") as fh:
+        fh.write(" time v(slp) v(sln) " + " ".join(names) + "\n")
+        for k, a in enumerate(t):
+            cur = [caps[n] * amp * w * math.cos(w * a) + g * vd[k] for n in names]
+            fh.write(f" {a:.10e} {1.2 + vd[k] / 2:.10e} {1.2 - vd[k] / 2:.10e} "
+                     + " ".join(f"{c:.10e}" for c in cur) + "\n")
+
+
+def test_capacitance_known():
+    t = np.arange(0.0, 7.001e-9, 2e-12)
+    w = 2 * math.pi * 2.4e9
+    vd = 0.9 * np.sin(w * t + 0.3)
+    i = 0.25e-12 * 0.9 * w * np.cos(w * t + 0.3) + 2e-4 * vd
+    assert capacitance(t, vd, i, (4.5e-9, 7e-9)) == pytest.approx(0.25e-12, rel=1e-4)
+
+
+@pytest.mark.parametrize("vt, dvt", [("0.2", 0.05), ("1.0", -0.05)])
+def test_fixture_slopes_known(vt, dvt, tmp_path):
+    # Vtune's copy 2.5 fF over the transient's own step; segment k's copies +-(k + 1) fF over
+    # +-20 mV: slopes 2.5e-15 / dvt and (k + 1) 1e-15 / 0.02 F/V.
+    caps = {"ib": 250e-15, "iv": 252.5e-15}
+    for k in range(3):
+        caps[f"iu{k}"] = 250e-15 + (k + 1) * 1e-15
+        caps[f"id{k}"] = 250e-15 - (k + 1) * 1e-15
+    write_slope(tmp_path / "s.txt", caps)
+    dc_vt, dc = fixture_slopes(str(tmp_path / "s.txt"), vt)
+    assert dc_vt == pytest.approx(2.5e-15 / dvt, rel=1e-3)
+    assert dc == pytest.approx([(k + 1) * 1e-15 / 0.02 for k in range(3)], rel=1e-3)
 
 
 # ------------------------------------------------------------------ pushing: known answer

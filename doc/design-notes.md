@@ -684,3 +684,40 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     in the run of fd1470e. The whole .ci/run of 83731e4 on a clone under a `mktemp -d` folder
     passed: faults 4 of 4, every figure as in the run of fd1470e, 1610 s and 159 CPU-minutes
     (user).
+
+## CI time, fourth attempt: bench phase_noise
+
+73. **Bench phase_noise ran 792 ns of whole-macro transient a corner, fixtures included.** Cause:
+    24 transients of 33 ns (a 9 ns start from a 5 mV imbalance, 3 ns reads, a 7 ns re-hold before
+    the Kvco read), each also carrying the tail, varactor and pair-device fixtures that only the
+    .noise and .ac runs read; and every .noise run solved the whole macro's operating point. Fix:
+    one deck, three kinds of run chosen by parameters (`macro` in benches/tb.spice, `fx` and `sl`
+    in the deck, device lines under `.if`): the fixtures alone for .noise and .ac, the macro alone
+    for the transients, the slope fixture of note 75 alone. The transient is 18.75 ns: a 1 pC
+    charge across the tank starts it at its swing (a larger .ic imbalance moved the bias
+    filter's operating point, note 60), 2.5 ns reads, the Kvco read 1.5 ns after the step with
+    the gates held (note 74). 450 ns a corner. Run (tt, side by side with c5eec63): 298.5 against
+    606.7 CPU-s; f0 within 0.007%, Kvco within 4.7 MHz/V, the estimate in its old form within
+    0.24 dB; K_I within 3.8% in LN and 7 GHz/A in LP, where the earlier first read takes more of
+    the start's drift. reltol=1e-3 on top lost K_I (LN band 00 read -1.0 against -23.9 GHz/A).
+    Record: 'Bench phase_noise: cost and the per-segment gate-bias term at tt'.
+74. **The start servo pulled the held tank 18 MHz off its free frequency.** Cause: each gate's
+    servo senses that gate through a 0.5 ns low-pass, which leaves a seventh of the gate's f0
+    swing; fed back at 2.4 mS it acts as a 0.2 uH shunt on every gate (LN band 11: 2709 MHz held,
+    2691 free), and each release then settles over a few ns (the bench waited 8.5 ns from the
+    Vtune step to its read). Fix (bench phase_noise): each segment's two gates held on their
+    common mode, in which the antiphase f0 swing cancels; the held and the free frequency then
+    agree within 0.01 MHz, the release leaves no transient, and Kvco is read with the gates
+    held. Run (tt, LN, band 11, Vtune 0.2 V, trial decks): after the Vtune step 2682.65 MHz
+    read 2 ns after it with the common-mode hold, and 2682.65 MHz 12.5 ns after it with the
+    per-gate servo held 6 ns and released. The other benches keep benches/gate_start.spice.
+75. **The gate-bias term's summed Kvco was no bound.** Cause: the term put the summed Kvco on the
+    noisiest segment's gate; the segments' slopes differ in sign at low Vtune (tt, LN, band 11,
+    0.2 V: 119, 20.6, -62.3 MHz/V), where it read 5 dB low. Fix: S_f = sum K_i^2 v_i^2, each K_i
+    from the slope fixture (the varactor alone at the transient's amplitude, its gates' mean held
+    by an R-L open at f0, moved +-20 mV a segment) scaled by the transient's Kvco over the same
+    fixture's Vtune slope, which reads 7 to 25% high unscaled. Run (tt): 123.8, 21.9, -64.2 at
+    0.2 V and 119.7, 150.5, 75.1 at 0.6 V against the servo's 119, 20.6, -62.3 and 124, 152, 82;
+    the term -126.3 and -123.4 dBc/Hz against -126.6 and -123.1. LN's worst Vtune moves to
+    0.2 V; LN's worst estimate at tt -117.5 dBc/Hz (-116.6 before). Test: tests/test_noise.py
+    (the servo's slopes by hand, the summed form 4.9 dB under them).

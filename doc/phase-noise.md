@@ -119,10 +119,20 @@ follows the tail current quasi-statically at f_m (far below the tank's bandwidth
 bias network's corner) and linearly over the noise. The resonant emitter inductor is a
 short at f_m and does not lower this term; its budget is -125 dBc/Hz.
 
-### 4. Varactor gate-bias noise (`varactor_bias_dbc_hz`, `gate_bias_noise`)
+### 4. Varactor gate-bias noise (`gate_bias_dbc_hz`; the closed form `varactor_bias_dbc_hz`, `gate_bias_noise`)
 
-The closed form below is for one gate per side; the bench measures the segmented varactor's
-gate noise directly (next section).
+The bench's form, for the segmented varactor: each segment's gate noise v_i (the mean of its
+two sides, measured) acts through that segment's own slope K_i, and the segments' bias paths
+are uncorrelated:
+
+    S_f = sum_i K_i^2 v_i^2,   L = 10 log10[ S_f / (2 f_m^2) ]
+
+The slopes differ in sign where a segment sits past its C-V step (tt, LN, band 11, Vtune
+0.2 V: 119, 20.6 and -62.3 MHz/V on the extracted core, which sum to 77), so the summed Kvco
+on the noisiest gate, which the bench took before, is no bound: there it read -131.5 dBc/Hz
+where the sum above gives -126.6.
+
+The closed form below is for one gate per side:
 
     v_n^2 = 4 k T R_b / (1 + (2 pi f_m R_b C_g)^2)          each gate node, V^2/Hz
     S_f   = 2 (Kvco / 2)^2 v_n^2                              Hz^2/Hz
@@ -158,17 +168,29 @@ carries its own run's error.
 
 Per mode, band and Vtune (0.2, 0.6 and 1.0 V in CI; `make pn-sweep` runs 0.2 to 1.0 V in
 0.1 V steps), from its own runs (no results are shared with other benches):
-- f0, the differential amplitude A and the pair's current: one transient of the whole VCO.
-  The varactor gates and VTUNE are held at their settled levels until 10 ns
-  (benches/gate_start.spice), and the bench reads 11.5 to 17.5 ns. The pair's current is
-  i(L2) - i(L1) of the tank coil's halves, in which the differential tank current cancels;
-- K_I: a test current of 2% of the mode's tail current is drawn from CS at 18 ns and f0 is
-  read again over 21 to 27 ns. K_I is the frequency step over the pair's current step, and
-  the post script fails unless the pair's current moved by at least 75% of the test
+- f0, the differential amplitude A and the pair's current: one 18.75 ns transient of the
+  whole VCO, which carries no fixture. A 1 pC charge across the tank starts it at its swing
+  with the operating point left balanced; the varactor gates (on each segment's common mode)
+  and VTUNE are held at their settled levels until 4 ns, and the bench reads 6.75 to 9.25 ns.
+  The pair's current is i(L2) - i(L1) of the tank coil's halves, in which the differential
+  tank current cancels;
+- K_I: a test current of 2% of the mode's tail current is drawn from CS at 9.25 ns and f0 is
+  read again over 12.25 to 14.75 ns. K_I is the frequency step over the pair's current step,
+  and the post script fails unless the pair's current moved by at least 75% of the test
   current (design review DR-15), so a test current that misses the pair cannot read low;
-- Kvco: Vtune steps 50 mV toward mid-range at 27.5 ns through 50 ohm, the gates are
-  settled again until 34.5 ns, and f0 is read over 36 to 42 ns. This is the settled slope
-  beside the point, which the gate-bias term needs;
+- Kvco: Vtune steps 50 mV toward mid-range at 14.75 ns through 50 ohm with the gates held
+  again, and f0 is read over 16.25 to 18.75 ns. This is the settled slope beside the point.
+  The common-mode hold does not load the tank (the held and the free frequency agree within
+  0.01 MHz), so the read needs no release;
+- each segment's slope K_i: the slope fixture, the varactor cell alone driven across its
+  tank ports at the transient's amplitude, its gates' mean held by an R-L open at f0, in
+  eight copies (as is, VTUNE stepped as in the transient, each segment's gates +-20 mV). Its
+  capacitance slopes read 7 to 25% high against the transient's Kvco (the extracted core's
+  gate parasitics and the waveform are not in it), so K_i = Kvco (dC/dV_i) / (dC/dVtune):
+  the fixture gives the shares, the transient the scale. At tt, LN, band 11 this gives
+  123.8, 21.9 and -64.2 MHz/V at Vtune 0.2 V and 119.7, 150.5 and 75.1 at 0.6 V, against
+  119, 20.6, -62.3 and 124, 152, 82 moved through the start servo on the extracted core;
+  the gate-bias term reads -126.3 and -123.4 dBc/Hz, against -126.6 and -123.1 with those;
 - R_p = pi A / (2 I) and Q = R_p / (2 pi f0 L_diff), with L_diff = 2.5 nH, the tank
   coil model's: where the swing is voltage-limited (A below (2/pi) I R_p) this reads R_p
   low. The tank term then reads high (it goes as F / R_p with F = 1 + gamma here), and the
@@ -184,9 +206,7 @@ Per mode, band and Vtune (0.2, 0.6 and 1.0 V in CI; `make pn-sweep` runs 0.2 to 
 - the gate-bias noise: .noise of the varactor cell at 1 MHz with its tank ports at AC
   ground (the coil is a few ohm there) and VTUNE ideal, read on the mean of the two sides'
   gates of each segment (a frequency moves with the sum of both sides' capacitance, and
-  the ladder's noise is common to both). The noisiest segment is taken to carry the whole
-  Kvco, S_f = (Kvco v_n,max)^2, a bound: the segments' slopes add to Kvco and each acts
-  through its own gate.
+  the ladder's noise is common to both), each through its own K_i (contributor 4).
 
 The band's figure is the worst Vtune's total (second review of the plan, case 2). The
 Vtune source's own noise is printed per kohm of source resistance, apart, not added. The
@@ -209,9 +229,9 @@ ESTIMATE at 1 MHz offset, schematic, each from one run of bench phase_noise at t
 The limits are -110 and -104 dBc/Hz; the budget with the core still schematic is -113 and
 -107, which LN misses by 0.1 dB at ff_hot. The tank term lies near -125 dBc/Hz in LN and
 the tail's 2f0 term near -140, so the current pushing K_I at Vtune 0.2 V (50 to 65 GHz/A
-in band 11) is what holds LN away from the -115 dBc/Hz stretch. In LP the bound on the
-gate-bias term (-118 dBc/Hz at Kvco 318 MHz/V, ff_hot band 10) and the tank term share the
-total.
+in band 11) is what holds LN away from the -115 dBc/Hz stretch. In LP the gate-bias term
+(-118 dBc/Hz at Kvco 318 MHz/V, ff_hot band 10, in the summed-Kvco form the bench used then)
+and the tank term share the total.
 
 ## Checks
 
