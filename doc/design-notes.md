@@ -698,9 +698,10 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     filter's operating point, note 60), 2.5 ns reads, the Kvco read 1.5 ns after the step with
     the gates held (note 74). 450 ns a corner. Run (tt, side by side with c5eec63): 298.5 against
     606.7 CPU-s; f0 within 0.007%, Kvco within 4.7 MHz/V, the estimate in its old form within
-    0.24 dB; K_I within 3.8% in LN and 7 GHz/A in LP, where the earlier first read takes more of
-    the start's drift. reltol=1e-3 on top lost K_I (LN band 00 read -1.0 against -23.9 GHz/A).
-    Record: 'Bench phase_noise: cost and the per-segment gate-bias term at tt'.
+    0.24 dB; K_I within 1.9 GHz/A in LN (3.8% where it is largest) and 7 GHz/A in LP, where the
+    earlier first read takes more of the start's drift. At ss_cold_highv: 277.9 against 555.3
+    CPU-s, kvco_peak 391.7 against 395.4 MHz/V. reltol=1e-3 on top lost K_I (LN band 00 read
+    -1.0 against -23.9 GHz/A). Record: 'Bench phase_noise: cost and the per-segment gate-bias term at tt'.
 74. **The start servo pulled the held tank 18 MHz off its free frequency.** Cause: each gate's
     servo senses that gate through a 0.5 ns low-pass, which leaves a seventh of the gate's f0
     swing; fed back at 2.4 mS it acts as a 0.2 uH shunt on every gate (LN band 11: 2709 MHz held,

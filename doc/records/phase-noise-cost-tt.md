@@ -17,7 +17,8 @@ ngspice each, user CPU seconds of the whole `signoff sim` (/usr/bin/time).
 | c5eec63 | 792 (24 x 33) | 24 | 606.7 | 10:09 |
 | this revision | 450 (24 x 18.75) | 24 | 298.5 | 5:00 |
 
-Ratio 0.49. aa4014b alone, the same machine with other runs beside it: 651.2 s. Of the 298.5 s,
+Ratio 0.49. At ss_cold_highv, the same way: c5eec63 555.3 s (9:17), this revision 277.9 s
+(4:39), ratio 0.50. aa4014b alone, the same machine with other runs beside it: 651.2 s. Of the 298.5 s,
 the 24 slope-fixture runs (eight varactor copies, 7 ns each, 2.4 s and a 0.35 s reset each) take
 about 65 s and the noise fixtures, now without the macro's operating point, under 15 s.
 
@@ -54,12 +55,18 @@ point; K_0..K_2 are each segment's slopes (after only).
 largest change: f0 0.007%, Kvco 4.7 MHz/V, K_I 62.8%
 
 Largest changes: f0 0.007%, Kvco 4.7 MHz/V (the kvco_peak margin at tt is 120 MHz/V), K_I 1.9
-GHz/A in LN (3.8% at its largest, LN band 11, Vtune 0.2 V) and up to 7 GHz/A in LP, where the
+GHz/A in LN (3.8% where K_I is largest, LN band 11, Vtune 0.2 V) and up to 7 GHz/A in LP, where the
 test current is half as large. The first read now lies at 6.75 to 9.25 ns instead of 11.1 to
 14.1, where the frequency still drifts after the start (-0.07 MHz/ns at 8 ns, LN band 11; cause
 not isolated, the npn13G2's thermal time constant is about 5 ns), and the drift between the two
 reads enters K_I, in either revision. The row current_pushing is pending at 49.8 GHz/A against
 20; its figure reads 47.9.
+
+At ss_cold_highv (c5eec63 against this revision, transient figures only, its post predating
+the pair's gamma): f0 within 0.005%, Kvco within 5.8 MHz/V at any point and kvco_peak 395.4
+against 391.7 MHz/V (a tenth of its margin there is 5.5), K_I within 2.5 GHz/A in LN
+(current_pushing 53.5 against 52.0) and up to 6.8 GHz/A in LP (LP band 11, Vtune 0.2 V: -36.8
+against -29.9 GHz/A).
 
 ## Estimate per mode and band
 
