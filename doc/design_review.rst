@@ -167,3 +167,44 @@ last full run showed; figures are in the README's results table with their sourc
        netlist
      - ``signoff/core.toml`` (``core_main``) and every bench of ``signoff/vco.toml`` with the
        core extracted
+   * - DR-24
+     - A wake-up boost across R_f alone starts the tail 27% high (ff_hot_lowv, LP) and puts a
+       second pole beside X's
+     - serious
+     - R_f and every unit's N R_f string switched by one ratio, the helper's pull-up raised
+       with it, on its own pin BOOST
+     - Not built yet: the next issue (BOOST, fast wake-up); bench bias_loop's phase margin in
+       both states and the wake-up time with the release at ff_hot_lowv and ss_cold
+   * - DR-25
+     - A mode change LN to LP would take the shortened wake-up count (the LP tail starts 26%
+       high at ss_cold)
+     - serious
+     - A separate mode-change count from a transient in both directions at the slowest corner,
+       or a boost that acts both ways
+     - Not built yet: the next issue; ctrl_sim checks both counts, bench bias_loop prints the
+       mode-change settling
+   * - DR-26
+     - An LP total of 2.2 mA leaves 86 uA a side for the followers, at most 407 mVppd at the
+       divider
+     - serious
+     - Budget by part: LP <= 2.5 mA at tt
+     - Not built yet: the next issue (the LP budget); bench current at tt, bench osc's
+       divider swing in LP at every corner
+   * - DR-27
+     - The -120 dBc/Hz line leaves no margin at today's K_I (terms sum to -120.0 at ff_hot)
+     - serious
+     - Budget LN <= -119 dBc/Hz at the worst corner, each term printed
+     - Bench phase_noise prints every term at every corner; ``make pn-sweep CORNER=ff_hot``
+       (doc/records/)
+   * - DR-28
+     - Stepping each segment in bench phase_noise would add about 60 CPU-minutes to CI
+     - moderate
+     - An item-by-item CI budget; the bias and buffer extractions merged as the core's
+     - CI's CPU time and each bench's simulated nanoseconds a corner in the closing note of
+       the issue that cut CI's cost (design notes 73 to 79 and 94)
+   * - DR-29
+     - The gate ladder's 1.0 uA into VVAR is the whole off-state budget at 27 C
+     - minor
+     - The off state benched with the VVAR and IREF sources off, the ladder's current apart
+     - Bench off at every corner, project rows ``off_current_27`` and ``off_current_105``
+       (design note 88)
