@@ -1,6 +1,6 @@
 * bias: reference mirror, beta helper, VB filter and VBN of the resonant tail
 * levels and currents beside the devices: schematic op at tt, LN (LP where it differs)
-.subckt bias IREF LN EN VB VBN VDD VSS
+.subckt bias IREF LN EN VB VBN VDD VSS VSSR
 
 * PIN RESTORE
 * en_bias: ENB, ENR
@@ -47,9 +47,8 @@ XMPVC VBN GP PV VDD sg13_lv_pmos w=80u l=1u ng=8 as=12.9p ad=12p ps=89.8u pd=18.
 * BETA HELPER
 * PMOS follower, gate X 0.54 V (LP 0.41), source Y 1.01 V (LP 0.90), 27 uA; body on Y in
 * its own n-well keeps |V_GS| near V_T; W/L = 40 for gm about 0.5 mS near weak inversion
-XMPF VSS XG Y Y sg13_lv_pmos w=20u l=0.5u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
-* 0 V loop probe: bench bias_loop injects here (Tian's method); a short in layout
-VLP XG X 0
+* bench bias_loop breaks the loop at this gate in its own copy of the netlist (Tian's method)
+XMPF VSS X Y Y sg13_lv_pmos w=20u l=0.5u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
 * dominant pole of the loop, 10.8 pF: two plates since the four reference units doubled the
 * units' gm at X (phase margin 71 to 78 deg in LP, tt, design note 64)
 XCX1 X VSS cap_cmim w=60u l=60u
@@ -84,7 +83,9 @@ XQR1 X B1 E1 VSS npn13G2 Nx=1
 XRX1 E1 E1R VSS rppd w=2u l=2.3u b=0
 * N R_E about 149 ohm at tt, 3% under 10 R_E: centres the tail current between the rppd
 * corners, which the coil's plain R_E does not follow (design note 39)
-XRE1 E1R VSS VSS rppd w=10u l=5.45u b=0
+* returns on VSSR, its own line to the emitter coil's return: 1.1 mV of shared VSS moves the
+* LP tail by 1% (DR-31); VSSR touches no substrate tie, so LVS keeps it apart from VSS
+XRE1 E1R VSSR VSS rppd w=10u l=5.45u b=0
 
 * unit 2, LP only: XPS2 on, XMB2 off; LN holds B2 at VSS
 XPS2 Y2 LNR Y VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=11.4u pd=5.6u
@@ -103,7 +104,7 @@ XCB2A Y2 B2 cap_cmim w=75u l=75u
 XCB2B Y2 B2 cap_cmim w=75u l=75u
 XQR2 X B2 E2 VSS npn13G2 Nx=1
 XRX2 E2 E2R VSS rppd w=2u l=2.3u b=0
-XRE2 E2R VSS VSS rppd w=10u l=5.45u b=0
+XRE2 E2R VSSR VSS rppd w=10u l=5.45u b=0
 
 * unit 3, always on, as unit 1
 XPS3 Y3 VSS Y VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=11.4u pd=5.6u
@@ -121,7 +122,7 @@ XCB3A Y3 B3 cap_cmim w=75u l=75u
 XCB3B Y3 B3 cap_cmim w=75u l=75u
 XQR3 X B3 E3 VSS npn13G2 Nx=1
 XRX3 E3 E3R VSS rppd w=2u l=2.3u b=0
-XRE3 E3R VSS VSS rppd w=10u l=5.45u b=0
+XRE3 E3R VSSR VSS rppd w=10u l=5.45u b=0
 
 * unit 4, LP only, as unit 2
 XPS4 Y4 LNR Y VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=11.4u pd=5.6u
@@ -140,13 +141,14 @@ XCB4A Y4 B4 cap_cmim w=75u l=75u
 XCB4B Y4 B4 cap_cmim w=75u l=75u
 XQR4 X B4 E4 VSS npn13G2 Nx=1
 XRX4 E4 E4R VSS rppd w=2u l=2.3u b=0
-XRE4 E4R VSS VSS rppd w=10u l=5.45u b=0
+XRE4 E4R VSSR VSS rppd w=10u l=5.45u b=0
 
 * VB FILTER
 * R_f = 10 kohm, one unit of the N R_f strings; VB 0.973 V (LP 0.876)
 XRF Y VB VSS rppd w=1u l=38.7u b=0
-* C_f = 30 x 8.45 pF = 253 pF, 2.5 us with R_f at tt (3.0 us at wcs); sets the tail's
-* 1 MHz noise (DR-2)
+* C_f = 253 pF, 2.5 us with R_f at tt (3.0 us at wcs); sets the tail's 1 MHz noise (DR-2)
+* 18 x 8.45 pF of MIM: the kit's deck allows 174,800 um2 of MIM a chip (MIM.gR), and 30 plates
+* put the macro at 186,000 (design note 80)
 XCF01 VB VSS cap_cmim w=75u l=75u
 XCF02 VB VSS cap_cmim w=75u l=75u
 XCF03 VB VSS cap_cmim w=75u l=75u
@@ -165,18 +167,9 @@ XCF15 VB VSS cap_cmim w=75u l=75u
 XCF16 VB VSS cap_cmim w=75u l=75u
 XCF17 VB VSS cap_cmim w=75u l=75u
 XCF18 VB VSS cap_cmim w=75u l=75u
-XCF19 VB VSS cap_cmim w=75u l=75u
-XCF20 VB VSS cap_cmim w=75u l=75u
-XCF21 VB VSS cap_cmim w=75u l=75u
-XCF22 VB VSS cap_cmim w=75u l=75u
-XCF23 VB VSS cap_cmim w=75u l=75u
-XCF24 VB VSS cap_cmim w=75u l=75u
-XCF25 VB VSS cap_cmim w=75u l=75u
-XCF26 VB VSS cap_cmim w=75u l=75u
-XCF27 VB VSS cap_cmim w=75u l=75u
-XCF28 VB VSS cap_cmim w=75u l=75u
-XCF29 VB VSS cap_cmim w=75u l=75u
-XCF30 VB VSS cap_cmim w=75u l=75u
+* and 101 pF of thick-oxide gate under the plates: 4.0 fF/um2 at VB 0.88 to 0.97 V (tt, +-5% at
+* ss and ff), no gate current; the thin-oxide device leaks 8e-11 A/um2, 12 mV across R_f
+XCFM VSS VB VSS VSS sg13_hv_nmos w=2520u l=10u ng=126 as=506p ad=506p ps=2750u pd=2750u
 
 * VBN
 * buffer's unit device as a diode, 50 uA, VBN 0.639 V
@@ -187,11 +180,4 @@ XMVBN VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6
 XMXD X ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMYD Y ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMVD VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-* WIRE LOADS
-* VB and VBN routes, helper nodes
-CWVB VB VSS 20f
-CWVBN VBN VSS 20f
-CWX X VSS 5f
-CWY Y VSS 5f
 .ends bias

@@ -6,7 +6,8 @@ import pya
 # ---- LAYERS
 L = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), M1=(8, 0), M2=(10, 0), pSD=(14, 0),
          Via1=(19, 0), Via2=(29, 0), M3=(30, 0), NWell=(31, 0), MIM=(36, 0), Via3=(49, 0),
-         M4=(50, 0), Via4=(66, 0), M5=(67, 0), TV1=(125, 0), TM1=(126, 0), TV2=(133, 0), TM2=(134, 0))
+         M4=(50, 0), Via4=(66, 0), M5=(67, 0), TV1=(125, 0), TM1=(126, 0), TV2=(133, 0), TM2=(134, 0),
+         TGO=(44, 0))
 TEXT = dict(M1=(8, 25), M2=(10, 25), M3=(30, 25), M4=(50, 25), M5=(67, 25), TM1=(126, 25),
             TM2=(134, 25))
 KIT = dict(M1="Metal1", M2="Metal2", M3="Metal3", M4="Metal4", M5="Metal5", TM1="TopMetal1",
@@ -56,6 +57,20 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.cell.shapes(ly.layer(*TEXT[layer])).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+    def hline(self, layer, x0, x1, y, w=0.3):
+        """Horizontal wire of width w along y."""
+        self.box(layer, x0, y - w / 2, x1, y + w / 2)
+
+    def vline(self, layer, x, y0, y1, w=0.3):
+        """Vertical wire of width w along x."""
+        self.box(layer, x - w / 2, y0, x + w / 2, y1)
+
+    def join(self, x, y, a, b, w=0.2, h=0.29):
+        """Via stack between layers a and b at (x, y), in either order; none if they are one."""
+        if a != b:
+            lo, hi = sorted((a, b), key=ORDER.index)
+            self.via(x, y, lo, hi, w, h)
 
     def via(self, x, y, b, t, w=0.6, h=0.6):
         """Via stack from layer b to t, as many cuts as fit in w x h, centred on (x, y)."""
