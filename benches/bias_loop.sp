@@ -19,7 +19,8 @@ VB0 b0s 0 {vdig}
 XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
 
 * LOOP PROBE
-* VLP (0 V, in the bias cell) from X to the follower's gate XG; IINJ into X
+* VLP (0 V) from X to the follower's gate XG: meas/bias_loop.py puts it into the bench's own
+* copy of the bias block, which has none; IINJ into X
 IINJ 0 xh.xdut.xbi.x DC 0 AC 0
 
 * backward Euler: gear order 2 stopped on "timestep too small" at the HBTs' turn-on

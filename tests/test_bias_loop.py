@@ -173,3 +173,69 @@ def test_post_missing_and_garbled(tmp_path):
     (tmp_path / "bl-tran-0.txt").write_text(" time ie\n 0 1e-3\n 1e-6 x\n")
     r = run_post(tmp_path)
     assert r.returncode != 0 and "phase_margin_deg" not in r.stdout
+
+
+# ---------------------------------------------------------------- the probe in the netlist
+from meas.bias_loop import BenchError, flatten, insert_probe  # noqa: E402
+
+SCHEMATIC = """.subckt bias IREF LN EN VB VBN VDD VSS VSSR
+XMPX PX GP VDD VDD sg13_lv_pmos w=480u l=2u ng=48
+XMPF VSS X Y Y sg13_lv_pmos w=20u l=0.5u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
+XMXD X ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends bias
+.subckt tail CS E VB EN VDD VSS
+XM9 CS X VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends tail
+"""
+
+
+def follower_lines(text):
+    return [ln.split() for ln in text.splitlines() if ln.split()[4:5] in (["Y"], ["y"])
+            and ln.split()[5:6] == ["sg13_lv_pmos"]]
+
+
+def test_probe_in_the_schematic():
+    out, n = insert_probe(SCHEMATIC)
+    assert n == 1
+    f = follower_lines(out)
+    assert [x[2] for x in f] == ["XG"]
+    body = out[:out.index(".ends bias")]
+    assert body.rstrip().endswith("VLP XG X 0")
+    assert "XMXD X ENB" in out and "XM9 CS X VSS" in out      # drains and other cells kept
+
+
+def test_probe_in_the_extraction(cases, tmp_path):
+    text = flatten(cases / "bias_follower_cut.spice")
+    out, n = insert_probe(text)
+    assert n == 2
+    assert [x[2] for x in follower_lines(out)] == ["XG", "XG"]
+    assert "VLP XG x 0" in out
+    assert "X391 x enb VSS VSS" in out and "C12 x VSS 1.2f" in out
+
+
+def test_flatten_follows_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "bias.spice").write_text(SCHEMATIC)
+    (tmp_path / "cells.spice").write_text('* cells\n.include "sub/bias.spice"\n')
+    out, n = insert_probe(flatten(tmp_path / "cells.spice"))
+    assert n == 1 and "VLP XG X 0" in out
+
+
+@pytest.mark.parametrize("broken", [
+    SCHEMATIC.replace("XMPF VSS X Y Y", "XMPF VSS XF Y Y"),               # no follower
+    SCHEMATIC.replace("XMXD X ENB", "XMXD VSS X"),                       # another gate on X
+    SCHEMATIC.replace("XMPF VSS X Y Y", "XMPF VSS X Y VDD"),             # body not on Y
+    SCHEMATIC.replace("XMPX PX GP", "XMPX XG GP"),                       # a net XG already
+    SCHEMATIC.replace(".subckt bias", ".subckt biasx"),                  # no bias block
+    SCHEMATIC + SCHEMATIC.split(".subckt tail")[0],                      # two bias blocks
+    SCHEMATIC.replace(".ends bias", ""),                                 # no .ends
+])
+def test_probe_refused(broken):
+    with pytest.raises(BenchError):
+        insert_probe(broken)
+
+
+def test_flatten_missing_include(tmp_path):
+    (tmp_path / "cells.spice").write_text(".include missing.spice\n")
+    with pytest.raises(BenchError):
+        flatten(tmp_path / "cells.spice")

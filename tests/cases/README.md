@@ -25,3 +25,7 @@ read_table must refuse with the file's name and the cause:
 `model_tr_garbled.dat`: a table in the form of bench model's transistor runs (`tr-*.txt`,
 the columns of benches/model_tran.sp) with a letter O in a cell; tests/test_model.py
 expects its read to fail.
+
+`bias_follower_cut.spice`: the extracted bias block cut down to the beta helper's follower (two
+finger lines, one continued with `+`), a device with its drain on X, C_f's thick-oxide gate and
+a wire capacitor; tests/test_bias_loop.py puts the loop probe into it and into broken copies.
