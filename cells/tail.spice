@@ -39,6 +39,11 @@ XCXB E EI cap_cmim w=57u l=57u
 * the drawn tail (bench tail_noise); +-10% MIM moves it about +-4%.
 XCBE VB EI cap_cmim w=9.9u l=9.9u
 
+* VB DECOUPLING
+* 2.6 pF where the macro's VB strap lands: the strap's 94 pH with the base's capacitance set
+* the tail oscillating, 4.2 mA in LN (design note 81); 1.9 pF already held it at tt
+XCVB VB VSS cap_cmim w=50u l=34u
+
 * ENABLE RESTORE
 * EN from the 1.08-1.32 V domain; first trip point near VDD/2; ENR = EN at VDD levels
 XMI1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -32,6 +32,7 @@ BANK_RS = dict(w=0.5, l=20.0, b=4)             # Ra, Rc: switch node to mid poin
 BANK_RD = dict(w=0.5, l=40.0, b=4)             # Rd, Re: bias divider
 TAIL_N, TAIL_PITCH = 10, 6.7                   # npn13G2 Nx=1 devices, pitch of their abutting rings
 TAIL_CBE = 9.9
+TAIL_CVB = (50.0, 34.0)                        # VB's local MIM, w x l (DR-30)
 TAIL_RX = dict(w=20.0, l=2.3)                  # emitter R_x, rppd
 TAIL_CX = 57.0                                 # R_x bypass, two cmim of this side (MIM.g: <= 5625 um2)
 TAIL_CLAMP = dict(w=60.0, l=0.13, ng=12)
@@ -116,6 +117,15 @@ def draw_tail():
     d.box("TM1", mx - 5.0, my - 3.2, mx + 8.0, my - 1.2)
     d.box("TM1", mx, my - 3.2, mx + 8.0, my + 6.0)
     d.label("TM1", "VB", mx - 4.0, my - 2.2)
+    # VB's local MIM to VSS right of the base-emitter MIM, where the macro's VB strap lands;
+    # bottom plate out west to a via stack and along Metal1 to the tie row
+    vx, vy = mx + 16.3, -36.0
+    d.place(pcell("cmim", w="%gu" % TAIL_CVB[0], l="%gu" % TAIL_CVB[1]), vx, vy)
+    d.box("TM1", mx + 6.0, my - 3.2, vx + 3.0, my + 6.0)
+    d.box("M5", vx - 4.4, my - 1.0, vx + 0.6, my + 2.0)
+    d.via(vx - 2.9, my + 0.5, "M1", "M5", 2.0, 2.0)
+    d.box("M1", xs[-1] - 1.0, qy - 7.0, vx - 1.9, qy - 6.4)
+    d.box("M1", vx - 3.9, qy - 7.0, vx - 1.9, my + 1.5)
     # substrate ties: a row under the npn row
     tap(d, "ptap1", 0.5, qy - 7.0, xs[-1] - 1.0, 1.0)
     d.label("M1", "VSS", 1.0, qy - 6.5)
