@@ -13,7 +13,8 @@ IREF VDD IREF DC 100u AC 1
 RIREF VDD IREF 1meg
 
 * BIAS AND TAIL
-XB IREF LN EB VB VBN VDD VSS bias
+XBW VB_B VB VSSR VSS bias_wires
+XB IREF LN EB VB_B VBN VDD VSS VSSR bias
 XT CS E VB ET VDD VSS tail
 XLE E VSS coil_emitter
 

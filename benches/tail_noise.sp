@@ -1,6 +1,7 @@
 tail_noise: resonant tail against a plain npn13G2 tail at equal current (.op and .noise only)
 .include top/coil_emitter.spice
 .include top/core_parasitics.spice
+.include top/bias_parasitics.spice
 
 * SOURCES
 vdd vdd 0 {vdd}
@@ -20,7 +21,9 @@ xbln  ln      ln_in  vdg 0 sg13g2_buf_1
 * (1 V/A) reads the collector noise current as V/rtHz
 iref1 vdd iref1 dc 100u ac 1
 rref1 vdd iref1 1meg
-xb1 iref1 ln en_bias vb1 vbn1 vdd 0 bias
+* VB strap and the units' return line from the drawing's wiring include, as in the macro
+xbw1 vb1b vb1 vssr1 0 bias_wires
+xb1 iref1 ln en_bias vb1b vbn1 vdd 0 vssr1 bias
 xt1 cst1 e1 vb1 en_tail vdd 0 tail
 * CS and E straps from the drawing's wiring include, as top/vco.spice places them; its tank
 * side idles on VDD, the isolbox reverse biased
@@ -36,7 +39,7 @@ hn1 nout1 0 vsense1 1
 * IREF so that I_C matches the resonant tail within 1%. Ships as the product's comparison.
 iref2 vdd iref2 dc 60u ac 1
 rref2 vdd iref2 1meg
-xb2 iref2 ln en_bias vb2 vbn2 vdd 0 bias
+xb2 iref2 ln en_bias vb2 vbn2 vdd 0 0 bias
 xq2 cs2 vb2 0 0 npn13G2 Nx=10
 vcs2 csx2 0 0.6
 vsense2 csx2 cs2 0
