@@ -147,8 +147,8 @@ XRE4 E4R VSSR VSS rppd w=10u l=5.45u b=0
 * R_f = 10 kohm, one unit of the N R_f strings; VB 0.973 V (LP 0.876)
 XRF Y VB VSS rppd w=1u l=38.7u b=0
 * C_f = 253 pF, 2.5 us with R_f at tt (3.0 us at wcs); sets the tail's 1 MHz noise (DR-2)
-* 18 x 8.45 pF of MIM: the kit's deck allows 174,800 um2 of MIM a chip (MIM.gR), and 30 plates
-* put the macro at 186,000 (design note 80)
+* 18 x 8.45 pF of MIM: the kit's deck allows 174,800 um2 of MIM a chip (MIM.gR); 30 plates
+* put the macro at 238,200 um2, 18 at 172,400 (design note 80)
 XCF01 VB VSS cap_cmim w=75u l=75u
 XCF02 VB VSS cap_cmim w=75u l=75u
 XCF03 VB VSS cap_cmim w=75u l=75u

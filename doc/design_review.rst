@@ -167,3 +167,19 @@ last full run showed; figures are in the README's results table with their sourc
        netlist
      - ``signoff/core.toml`` (``core_main``) and every bench of ``signoff/vco.toml`` with the
        core extracted
+   * - DR-30
+     - VB strap inductance adds to L_E; 0.15 nH moves the emitter resonance by 1.5%
+     - minor
+     - The strap's R and L in the generated wiring include. It leaves the resonance rows where
+       they were, but set the tail oscillating (4.2 mA in LN); a local MIM from VB to VSS in the
+       tail where the strap lands, 2.6 pF (design note 81)
+     - Bench tail_noise, rows ``tail_resonance_ln`` and ``tail_resonance_lp``; bench osc, rows
+       ``tail_current_ln`` and ``tail_current_lp``, with the wiring include
+   * - DR-31
+     - 1.1 mV of shared VSS under the reference units moves the LP tail by 1%
+     - minor
+     - The units' R_E return on VSSR, a port of its own, by its own line to the emitter coil's
+       return (0.39 ohm, in the generated wiring include): +0.19% in LP against an ideal return,
+       +1.35% with 0.6 ohm of shared trunk
+     - Bench osc and bench current, the tail-current rows, with the line as drawn; the
+       operating-point trials in the record "The bias block drawn: trial runs at tt"

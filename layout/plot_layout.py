@@ -38,3 +38,4 @@ if __name__ == "__main__":
     os.makedirs("doc/plots", exist_ok=True)
     plot("build/gds/core.gds", "doc/plots/core_layout.png", 900)
     plot("build/gds/tail.gds", "doc/plots/tail_layout.png", 600)
+    plot("build/gds/bias.gds", "doc/plots/bias_layout.png", 900)

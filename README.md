@@ -31,8 +31,8 @@ source-follower buffer drives a CML divider through AC coupling.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written `.subckt` a block (xcp, varactor, cbank, tail, bias, buf) and `core`, which groups the pair, varactor and bank as drawn |
-| `layout/` | `core.py`, the drawing of `core` and `tail` on the kit's PCells (`make gds`), the project's own layout checks, and `reduce_pex.py`, which merges the extracted core's parallel fingers (`make pex`) |
-| `top/` | `vco.spice`, the macro with the two lumped coils, and the wiring include that the drawing generates |
+| `layout/` | `core.py`, the drawing of `core` and `tail`, and `bias.py`, the drawing of `bias`, on the kit's PCells and the shared helpers of `draw.py` (`make gds`), the project's own layout checks, and `reduce_pex.py`, which merges the extracted cells' parallel fingers (`make pex`) |
+| `top/` | `vco.spice`, the macro with the two lumped coils, and the wiring includes that the drawings generate |
 | `model/` | `vco.va`, the Verilog-A model of the macro (OpenVAF, `make model`) |
 | `rtl/` | `vco_ctrl.sv`, the enable, mode and band sequencer, and its d_cosim wrapper (`make rtl`) |
 | `flow/` | `run.sh`, the control logic through the kit's stock OpenROAD flow and OpenSTA |

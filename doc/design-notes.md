@@ -684,3 +684,36 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     in the run of fd1470e. The whole .ci/run of 83731e4 on a clone under a `mktemp -d` folder
     passed: faults 4 of 4, every figure as in the run of fd1470e, 1610 s and 159 CPU-minutes
     (user).
+
+## The bias block drawn
+
+80. **C_f's thirty plates broke the kit's MIM area rule.** The kit's deck allows 174,800 um2 of
+    MIM a chip (MIM.gR, a recommended rule that signoff's DRC runs). C_f as thirty 75 um plates
+    (253 pF) with the units' bypass plates and XCX put 220,950 um2 in `bias` alone and 238,200
+    in the macro. Fix: 18 plates (152 pF) and 101 pF of thick-oxide NMOS gate (XCFM, 2520 x 10
+    um, nine PCells under the plates) on VB, which has no gate current at 0.88 to 0.97 V; the
+    thin-oxide device would leak 12 mV across R_f. The macro now holds 172,380 um2 with the
+    tail's local MIM (note 81). Run: `signoff run signoff/bias.toml`, DRC with the recommended
+    rules 0 errors.
+81. **The VB strap set the tail oscillating.** The macro's VB strap, TopMetal1 from the bias
+    block to the tail's VB port (1.40 ohm, 94.4 pH of loop inductance in the wiring include),
+    put an inductor in the tail's base. With the emitter's capacitive load above the emitter
+    tank's resonance the base shows a negative resistance, and the strap's inductance with it
+    oscillated: bench osc at tt, the bias block's schematic with the strap, read 4.21 mA (LN)
+    and 3.58 mA (LP) of tail current against 2.98 and 1.50, and the run took 462 CPU-s against
+    35. The resonance rows did not move (bench tail_noise at tt, 4.88 / 4.76 GHz with and
+    without the strap), so they could not show it. Fix (DR-30): a local MIM from VB to VSS in
+    the tail cell where the strap lands (XCVB, 50 x 34 um, 2.6 pF); 1.9 pF already held the
+    tail current to 2.976 / 1.496 mA at tt. Runs and table: the record "The bias block drawn: trial runs at tt".
+82. **The extracted bias block lost 17 degrees of the bias loop's margin (not fixed).** Bench
+    bias_loop with the bias block extracted: 61.1 degrees in LP at tt (77.7 on the schematic),
+    59.0 at ff_hot and at ss_cold_highv, under the 60 of the row. Cause: the extraction puts 98
+    to 122 fF from each unit's base to VSS, most of it the Metal5 bottom plates of the units'
+    bypass MIMs over the substrate. The bypass (16.9 pF) ties each base to Y_k, so in LP four
+    of them load Y, the follower's source, and its pole comes down toward the loop's unity
+    gain (46 MHz). Removing those four capacitors from the netlist gives back 9 degrees, and
+    turning the plates over only moves the load to Y_k, which the select switch puts on Y as
+    well. Trials at tt (the record "The bias block drawn: trial runs at tt"): 10 pF more at X gives 70.4 degrees in
+    LP, a PMOS accumulation capacitor of 1,200 um2 at X 65.3, the helper's source doubled
+    64.4. The next cut adds capacitance at X (a MOS capacitor, since the MIM area is spent,
+    note 80); the row stays on the pending list until then.

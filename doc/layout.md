@@ -1,4 +1,4 @@
-# Layout of core and tail
+# Layout of core, tail and bias
 
 `layout/core.py` draws both cells on the kit's PCells (KLayout, `make gds`, about 3 s) into
 `build/gds/`; GDS is never committed. Device sizes sit at the top of the script, and the varactor
@@ -48,3 +48,53 @@ ports and the core.
 
 The buffer taps the bus at the top edge, beside the coil's ports. The script also builds with two
 and with four varactor segments a side, DRC-clean (scratch builds; their LVS waits for a netlist).
+
+## Bias
+
+`layout/bias.py` draws `bias` (709 x 310 um) on the same PCells and helpers (`layout/draw.py`).
+A band of devices runs along the bottom edge and the plates stand above it. The tail lies beyond
+the west edge, so the reference units, VSSR and VB leave there.
+
+![bias](plots/bias_layout.png)
+
+- Mirrors: one row of PMOS unit pairs and one of NMOS pairs, each pair a self-cascode bottom
+  and its top side by side in the row. The PMOS row reads D X6 P X6 V Y V X6 P X6 D (D dummy,
+  P the diode, X the helper's copy, V the VBN copy, Y the helper's source, which has no top),
+  so P, X and V share one centroid. The NMOS row reads D A B A D. One Metal1 gate line a row.
+- Reference units: the four npn13G2 (Nx = 1) at a 12 um pitch in one orientation at the west
+  edge, each with its R_x and R_E below it in the same orientation. Their R_f strings and XRF
+  are one array of 41 equal rppd units (1 x 38.7 um), each unit's ten interleaved as 1 2 3 4 4 3
+  2 1 and XRF in the middle.
+- C_f: 18 cap_cmim plates of 75 um in a 3 x 6 array, and XCFM (nine thick-oxide NMOS of 14
+  fingers, 101 pF) under them. The units' bypass plates and XCX fill the two columns to the east.
+- VSSR: a Metal2 bus under the units' R_E, on no substrate tie, to a port at the west edge.
+- VB: TopMetal1 from XRF's end to the west edge, 4 um wide between two TopMetal1 VSS lines.
+
+| Port | Edge, layer |
+|---|---|
+| VB | west, TopMetal1, between VSS lines |
+| VSSR | west, Metal2 |
+| VBN | west, Metal3 |
+| IREF, EN, LN, VDD | bottom, Metal2 or Metal3 |
+| VSS | bottom tie row, Metal1 |
+
+R_x and R_E are each unit's own rppd, drawn as the schematic sizes them (2 x 2.3 um and 10 x
+5.45 um, the tail's R_x at a tenth of its width); they are not cut from the R_f unit.
+
+The tail carries VB's local MIM (XCVB, 50 x 34 um, to VSS) right of its base-emitter MIM, where
+the VB strap lands: without it the strap's inductance sets the tail oscillating (design note 81).
+
+`top/bias_parasitics.spice` (subcircuit `bias_wires`) is written by the same script. It holds the
+VB strap's series R and loop inductance, TopMetal1 from the tail's VB port to the first C_f plate
+with the VSS lines beside it as return, and RSR, the units' return: the cell's Metal2 bus as four
+equal unit currents see it and a TopMetal2 line from the cell's west edge to the macro's VSS pin,
+the emitter coil's return. The place it assumes (the cell right of the core, its bottom on the
+tail's) is the one the macro's drawing must keep.
+
+| Check | bias | Source |
+|---|---|---|
+| DRC (kit deck, recommended rules included) | 0 errors | `signoff run signoff/bias.toml` |
+| LVS | match | same |
+| LU.b, largest N+ to tie distance (<= 20 um) | 13.6 | bench layout_rules |
+| Wide-metal spacing violations (0) | 0 | same |
+| MIM area (MIM.gR, <= 174,800 um2 a chip) | 171,870 um2 in core, tail and bias (bias 153,450); 172,380 with the buffer's plates | the GDS files |
