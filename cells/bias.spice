@@ -53,6 +53,10 @@ XMPF VSS X Y Y sg13_lv_pmos w=20u l=0.5u ng=2 as=3.4p ad=3p ps=22.8u pd=10.6u
 * units' gm at X (phase margin 71 to 78 deg in LP, tt, design note 64)
 XCX1 X VSS cap_cmim w=60u l=60u
 XCX2 X VSS cap_cmim w=60u l=60u
+* and 2,500 um2 of PMOS gate, n-well on VSS, accumulated at X 0.41 to 0.77 V: drawn, the units'
+* bypass plates load Y and cost the loop 17 degrees (design note 82); the MIM area is spent.
+* Bench bias_loop leaves this gate on X when it breaks the loop.
+XMCX VSS X VSS VSS sg13_lv_pmos w=500u l=5u ng=50 as=85p ad=85p ps=520u pd=520u
 
 * REFERENCE UNITS
 * Nx = 1, each equal to one of the tail's ten devices at equal current density; base fed

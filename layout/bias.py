@@ -28,6 +28,7 @@ XPS = (10.0, 0.13, 2)
 SW = (1.0, 0.13, 1)                    # XMB2/4, power-down switches, XMPU
 XMNS = (10.0, 0.13, 2)
 XMPF = (20.0, 0.5, 2)
+XMCX = (500.0, 5.0, 50)                # X's PMOS capacitor, n-well on VSS
 XMVBN = (2.0, 1.0, 1)
 
 # ---- FLOOR PLAN (um, the cell's lower left at 0, 0; the tail lies beyond the left edge)
@@ -218,6 +219,27 @@ def moscap(d):
                 d.box("M1", xs - 0.15, y - 2.0, xs + 0.15, m["s"][1])
         gl.append((ms[0]["g"][1] + ms[0]["g"][3]) / 2)
     GEO["cfm_gates"] = gl
+
+
+def xcap(d):
+    """XMCX under the C_f plates: gate on X (Metal2 down to X's Metal3 line), the rest on VSS
+    (Metal2 up to XCFM's lower tie row)."""
+    y = 140.0
+    m = mos(d, "pmos", *XMCX, 90.0, y, drn="bar")
+    tap(d, "ntap1", m["x0"], y - 3.2, m["x1"] - m["x0"], 1.0)
+    d.box("M1", m["x0"], y - 2.4, m["x0"] + 0.6, m["s"][3])
+    d.box("NWell", m["x0"] - 1.2, y - 4.0, m["x1"] + 1.2, y + m["wf"] + 1.0)
+    ys = (m["s"][1] + m["s"][3]) / 2
+    yt = 165.0 - 2.6 + 0.5
+    for x in (110.0, 225.0, 340.0):
+        d.via(x, ys, "M1", "M2", 0.3, 0.29)
+        d.vline("M2", x, ys, yt)
+        d.via(x, yt, "M1", "M2", 0.3, 0.29)
+    yg = (m["g"][1] + m["g"][3]) / 2
+    for x in (175.0, 305.0):
+        d.via(x, yg, "M1", "M2", 0.3, 0.29)
+        d.vline("M2", x, Y_XLINE, yg)
+        d.join(x, Y_XLINE, "M2", "M3")
 
 
 # =====================================================================
@@ -654,6 +676,7 @@ def unit_caps(d, yu):
 def draw_bias():
     d = Drawing("bias")
     caps(d)
+    xcap(d)
     ych = units(d)
     bars = rf_array(d, ych)
     pr, nr = mirrors(d)

@@ -52,8 +52,9 @@ def insert_probe(text):
 
     The follower (XMPF) is the bias block's one PMOS with its gate on X, its source and body on Y
     and its drain on VSS, in the schematic and in the extraction alike, which may give it as
-    several finger lines or one line with m=. Any other device with its gate on X, a bias block
-    with no such device or with a net named XG already, and a netlist with no bias block or two,
+    several finger lines or one line with m=. X's MOS capacitor (XMCX, drain, source and body on
+    VSS) keeps its gate on X, the return side. Any other device with its gate on X, a bias block
+    with no follower or with a net named XG already, and a netlist with no bias block or two,
     are refused."""
     lines = text.splitlines()
     starts = [i for i, ln in enumerate(lines)
@@ -75,7 +76,7 @@ def insert_probe(text):
         if len(f) < 6 or not MOS.match(f[5]):
             continue
         d, g, s, b = (t.lower() for t in f[1:5])
-        if g != "x":
+        if g != "x" or d == s == b == "vss":
             continue
         if f[5].lower() != "sg13_lv_pmos" or {d, s} != {"vss", "y"} or b != "y":
             raise BenchError(f"a device with its gate on X is not the follower: {lines[i].strip()}")

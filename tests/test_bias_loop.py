@@ -204,6 +204,12 @@ def test_probe_in_the_schematic():
     assert "XMXD X ENB" in out and "XM9 CS X VSS" in out      # drains and other cells kept
 
 
+def test_probe_leaves_the_x_capacitor():
+    text = SCHEMATIC.replace("XMXD X ENB VSS VSS", "XMCX VSS X VSS VSS sg13_lv_pmos w=500u l=5u ng=50\nXMXD X ENB VSS VSS")
+    out, n = insert_probe(text)
+    assert n == 1 and "XMCX VSS X VSS VSS" in out and [x[2] for x in follower_lines(out)] == ["XG"]
+
+
 def test_probe_in_the_extraction(cases, tmp_path):
     text = flatten(cases / "bias_follower_cut.spice")
     out, n = insert_probe(text)
@@ -223,7 +229,7 @@ def test_flatten_follows_includes(tmp_path):
 
 @pytest.mark.parametrize("broken", [
     SCHEMATIC.replace("XMPF VSS X Y Y", "XMPF VSS XF Y Y"),               # no follower
-    SCHEMATIC.replace("XMXD X ENB", "XMXD VSS X"),                       # another gate on X
+    SCHEMATIC.replace("XMXD X ENB", "XMXD Y X"),                         # another gate on X
     SCHEMATIC.replace("XMPF VSS X Y Y", "XMPF VSS X Y VDD"),             # body not on Y
     SCHEMATIC.replace("XMPX PX GP", "XMPX XG GP"),                       # a net XG already
     SCHEMATIC.replace(".subckt bias", ".subckt biasx"),                  # no bias block
