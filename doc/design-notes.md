@@ -704,16 +704,18 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     35. The resonance rows did not move (bench tail_noise at tt, 4.88 / 4.76 GHz with and
     without the strap), so they could not show it. Fix (DR-30): a local MIM from VB to VSS in
     the tail cell where the strap lands (XCVB, 50 x 34 um, 2.6 pF); 1.9 pF already held the
-    tail current to 2.976 / 1.496 mA at tt. Runs and table: the record "The bias block drawn: trial runs at tt".
-82. **The extracted bias block lost 17 degrees of the bias loop's margin (not fixed).** Bench
-    bias_loop with the bias block extracted: 61.1 degrees in LP at tt (77.7 on the schematic),
-    59.0 at ff_hot and at ss_cold_highv, under the 60 of the row. Cause: the extraction puts 98
-    to 122 fF from each unit's base to VSS, most of it the Metal5 bottom plates of the units'
-    bypass MIMs over the substrate. The bypass (16.9 pF) ties each base to Y_k, so in LP four
-    of them load Y, the follower's source, and its pole comes down toward the loop's unity
-    gain (46 MHz). Removing those four capacitors from the netlist gives back 9 degrees, and
-    turning the plates over only moves the load to Y_k, which the select switch puts on Y as
-    well. Trials at tt (the record "The bias block drawn: trial runs at tt"): 10 pF more at X gives 70.4 degrees in
-    LP, a PMOS accumulation capacitor of 1,200 um2 at X 65.3, the helper's source doubled
-    64.4. The next cut adds capacitance at X (a MOS capacitor, since the MIM area is spent,
-    note 80); the row stays on the pending list until then.
+    tail current to 2.976 / 1.496 mA at tt. Runs and table: the record "The bias block drawn:
+    trial runs at tt".
+82. **The extracted bias block lost 17 degrees of the bias loop's margin.** Bench bias_loop
+    with the bias block extracted: 61.1 degrees in LP at tt (77.7 on the schematic), 59.0 at
+    ff_hot and at ss_cold_highv, under the 60 of the row. Cause: the extraction puts 98 to 122
+    fF from each unit's base to VSS, most of it the Metal5 bottom plates of the units' bypass
+    MIMs over the substrate. The bypass (16.9 pF) ties each base to Y_k, so in LP four of them
+    load Y, the follower's source, and its pole comes down toward the loop's unity gain (46
+    MHz). Removing those four capacitors from the netlist gives back 9 degrees; turning the
+    plates over only moves the load to Y_k, which the select switch puts on Y as well. Trials
+    at tt: 10 pF more at X 70.4 degrees in LP, the helper's source doubled 64.4. Fix: X's
+    dominant pole lowered by XMCX, 2,500 um2 of PMOS gate from X to VSS under the C_f plates
+    (its n-well on VSS, in accumulation at X), since the MIM area is spent (note 80). Bench
+    bias_loop at the five corners: 67.1 degrees worst (ss_cold_highv, LP), 69.1 at tt.
+    Trials and figures: the record "The bias block drawn: trial runs at tt".

@@ -67,6 +67,8 @@ the west edge, so the reference units, VSSR and VB leave there.
   2 1 and XRF in the middle.
 - C_f: 18 cap_cmim plates of 75 um in a 3 x 6 array, and XCFM (nine thick-oxide NMOS of 14
   fingers, 101 pF) under them. The units' bypass plates and XCX fill the two columns to the east.
+- XMCX, X's PMOS capacitor (500 x 5 um, 50 fingers), in one row under the C_f plates, its
+  n-well on VSS; its gate reaches X's Metal3 line by two Metal2 straps (design note 82).
 - VSSR: a Metal2 bus under the units' R_E, on no substrate tie, to a port at the west edge.
 - VB: TopMetal1 from XRF's end to the west edge, 4 um wide between two TopMetal1 VSS lines.
 

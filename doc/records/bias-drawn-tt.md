@@ -3,7 +3,7 @@
 Core (fingers merged) and tail extracted in every run. "Before" is the macro of revision 07e4d46
 with the bias block's schematic and its estimated wire loads. "After" is this revision: the
 bias block's extraction with its fingers merged, the wiring include `bias_wires` (VB strap, the
-units' return line) and the tail's local MIM on VB. Trial runs are copies of a bench's run folder
+units' return line), the tail's local MIM on VB and X's PMOS capacitor XMCX. Trial runs are copies of a bench's run folder
 with one line changed, run by ngspice alone.
 
 ## Rows before and after
@@ -20,18 +20,19 @@ with one line changed, run by ngspice alone.
 | osc | itail_ln_ma / itail_lp_ma | 2.9762 / 1.4963 | 2.9794 / 1.4992 |
 | osc | swing_mvppd, least (LP) | 631.98 | 633.29 |
 | osc | f0_ln_ghz / f0_lp_ghz | 2.3644 / 2.3773 | 2.3649 / 2.3773 |
-| osc | CPU time, two 35 ns runs | 35 s | 48 s |
+| osc | CPU time, two 35 ns runs | 35 s | 51 s |
 | current, 8 samples | itail_ln_ma | 2.931 to 3.0742 | 2.9208 to 3.0176 |
 | current, 8 samples | itail_lp_ma | 1.485 to 1.5426 | 1.4625 to 1.5282 |
 | current, 8 samples | idd_ln_ma / idd_lp_ma, largest | 4.9165 / 3.4043 | 4.8449 / 3.3617 |
-| bias_loop | phase_margin_deg LN / LP | 86.96 / 77.67 | 73.30 / 61.08 |
-| bias_loop | settle_1pct_ln_us / lp | 16.61 / 17.32 | 15.70 / 16.34 |
+| bias_loop | phase_margin_deg LN / LP | 86.96 / 77.67 | 80.76 / 69.09 |
+| bias_loop | settle_1pct_ln_us / lp | 16.61 / 17.32 | 15.69 / 16.33 |
 
 The mismatch draws change with the netlist, so the current bench's samples are other draws.
 
-Bench bias_loop after, the other corners (LN / LP phase margin, degrees): ss_cold 86.12 / 65.38,
-ff_hot 68.39 / 59.02, ss_cold_highv 69.79 / 58.98, ff_hot_lowv 94.94 / 64.01. The least before
-was 76.32 at ff_hot (the clean-clone run of fd1470e).
+Bench bias_loop after, the other corners (LN / LP phase margin, degrees): ss_cold 89.86 / 72.40,
+ff_hot 77.82 / 68.13, ss_cold_highv 77.68 / 67.06, ff_hot_lowv 96.72 / 72.48. Without XMCX they
+read 86.12 / 65.38, 68.39 / 59.02, 69.79 / 58.98 and 94.94 / 64.01, and 73.30 / 61.08 at tt
+(design note 82). The least before was 76.32 at ff_hot (the clean-clone run of fd1470e).
 
 `signoff run signoff/bias.toml` (the bias block's extraction as Magic writes it, core and tail
 schematics): bias_main 664.99 mVppd at tt, 657.25 at ss_cold, 657.27 at ff_hot (LP the least);
@@ -68,8 +69,9 @@ trunk as in DR-31 by +0.75% and +1.35%.
 
 ## Bias loop margin
 
-Bench bias_loop at tt (its AC runs), the extracted bias block with one change; LN / LP phase
-margin and LP unity-gain frequency.
+Bench bias_loop at tt (its AC runs), the extracted bias block before XMCX with one change; LN /
+LP phase margin and LP unity-gain frequency. With XMCX drawn (2,500 um2): 80.76 / 69.09 degrees,
+30.4 MHz.
 
 | Case | LN (deg) | LP (deg) | LP UGF (MHz) |
 |---|---|---|---|
