@@ -21,13 +21,14 @@ with one line changed, run by ngspice alone.
 | osc | swing_mvppd, least (LP) | 631.98 | 633.29 |
 | osc | f0_ln_ghz / f0_lp_ghz | 2.3644 / 2.3773 | 2.3649 / 2.3773 |
 | osc | CPU time, two 35 ns runs | 35 s | 51 s |
-| current, 8 samples | itail_ln_ma | 2.931 to 3.0742 | 2.9208 to 3.0176 |
-| current, 8 samples | itail_lp_ma | 1.485 to 1.5426 | 1.4625 to 1.5282 |
-| current, 8 samples | idd_ln_ma / idd_lp_ma, largest | 4.9165 / 3.4043 | 4.8449 / 3.3617 |
+| current, 8 samples | itail_ln_ma | 2.931 to 3.0742 | 2.9223 to 3.0141 |
+| current, 8 samples | itail_lp_ma | 1.485 to 1.5426 | 1.4558 to 1.5138 |
+| current, 8 samples | idd_ln_ma / idd_lp_ma, largest | 4.9165 / 3.4043 | 4.8358 / 3.3625 |
 | bias_loop | phase_margin_deg LN / LP | 86.96 / 77.67 | 80.76 / 69.09 |
 | bias_loop | settle_1pct_ln_us / lp | 16.61 / 17.32 | 15.69 / 16.33 |
 
-The mismatch draws change with the netlist, so the current bench's samples are other draws.
+The mismatch draws change with the netlist, so the current bench's samples are other draws; LP's
+least sample sits 2.2% above the row's 1.425 mA (3.5% before).
 
 Bench bias_loop after, the other corners (LN / LP phase margin, degrees): ss_cold 89.86 / 72.40,
 ff_hot 77.82 / 68.13, ss_cold_highv 77.68 / 67.06, ff_hot_lowv 96.72 / 72.48. Without XMCX they
