@@ -35,6 +35,19 @@ ff_hot 77.82 / 68.13, ss_cold_highv 77.68 / 67.06, ff_hot_lowv 96.72 / 72.48. Wi
 read 86.12 / 65.38, 68.39 / 59.02, 69.79 / 58.98 and 94.94 / 64.01, and 73.30 / 61.08 at tt
 (design note 82). The least before was 76.32 at ff_hot (the clean-clone run of fd1470e).
 
+Worst over the five corners after (`signoff sim` of osc, tail_noise and bias_loop at each), against
+the clean-clone run of fd1470e before:
+
+| Row | Before | After |
+|---|---|---|
+| main | 536.7 mVppd, ff_hot_lowv | 537.55 mVppd, ff_hot_lowv |
+| tail_current_ln | 2.8944 mA, ss_cold_highv | 2.8984 mA, ss_cold_highv |
+| tail_current_lp | 1.4584 mA, ss_cold_highv | 1.4620 mA, ss_cold_highv |
+| tail_noise | 15.447 dB, ff_hot_lowv | 15.278 dB, ff_hot_lowv |
+| tail_resonance_ln | 5.18 GHz, ss_cold_highv | 5.18 GHz, ss_cold_highv |
+| tail_resonance_lp | 4.54 GHz, ff_hot_lowv | 4.54 GHz, ff_hot_lowv |
+| bias_loop_stability | 76.32 deg, ff_hot | 67.06 deg, ss_cold_highv |
+
 `signoff run signoff/bias.toml` (the bias block's extraction as Magic writes it, core and tail
 schematics): bias_main 664.99 mVppd at tt, 657.25 at ss_cold, 657.27 at ff_hot (LP the least);
 tail current 2.979 / 1.499 mA at tt.
