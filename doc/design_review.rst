@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We answer each finding of the design review of the architecture (DR-1 to DR-23) and each case
+We answer each finding of the design review of the architecture (DR-1 to DR-31) and each case
 of the second review of the plan (R2-1 to R2-3) here, and nowhere else. "Bench X" is the bench
 of that name as `signoff run` runs it at the corners of its row. The state column says what the
 last full run showed; figures are in the README's results table with their source.
@@ -201,10 +201,26 @@ last full run showed; figures are in the README's results table with their sourc
      - moderate
      - An item-by-item CI budget; the bias and buffer extractions merged as the core's
      - CI's CPU time and each bench's simulated nanoseconds a corner in the closing note of
-       the issue that cut CI's cost (design notes 73 to 79 and 94)
+       the issue that cut CI's cost (design notes 73 to 75 and 94)
    * - DR-29
      - The gate ladder's 1.0 uA into VVAR is the whole off-state budget at 27 C
      - minor
      - The off state benched with the VVAR and IREF sources off, the ladder's current apart
      - Bench off at every corner, project rows ``off_current_27`` and ``off_current_105``
        (design note 88)
+   * - DR-30
+     - VB strap inductance adds to L_E; 0.15 nH moves the emitter resonance by 1.5%
+     - minor
+     - The strap's R and L in the generated wiring include. It leaves the resonance rows where
+       they were, but set the tail oscillating (4.2 mA in LN); a local MIM from VB to VSS in the
+       tail where the strap lands, 2.6 pF (design note 81)
+     - Bench tail_noise, rows ``tail_resonance_ln`` and ``tail_resonance_lp``; bench osc, rows
+       ``tail_current_ln`` and ``tail_current_lp``, with the wiring include
+   * - DR-31
+     - 1.1 mV of shared VSS under the reference units moves the LP tail by 1%
+     - minor
+     - The units' R_E return on VSSR, a port of its own, by its own line to the emitter coil's
+       return (0.39 ohm, in the generated wiring include): +0.19% in LP against an ideal return,
+       +1.35% with 0.6 ohm of shared trunk
+     - Bench osc and bench current, the tail-current rows, with the line as drawn; the
+       operating-point trials in the record "The bias block drawn: trial runs at tt"

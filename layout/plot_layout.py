@@ -39,3 +39,4 @@ if __name__ == "__main__":
     plot("build/gds/core.gds", "doc/plots/core_layout.png", 900)
     plot("build/gds/tail.gds", "doc/plots/tail_layout.png", 600)
     plot("build/gds/buf.gds", "doc/plots/buf_layout.png", 700)
+    plot("build/gds/bias.gds", "doc/plots/bias_layout.png", 900)

@@ -30,3 +30,7 @@ expects its read to fail.
 benches/gate_start.spice names. In `extracted/` the core is flat as Magic extracts it
 (xvar_gp0); in `schematic/` the varactor is an instance (xvar.gp0), where meas/netnames.py
 must name the gate nets as dead. tests/test_posts.py runs every post on the extracted pair.
+
+`bias_follower_cut.spice`: the extracted bias block cut down to the beta helper's follower (two
+finger lines, one continued with `+`), a device with its drain on X, C_f's thick-oxide gate and
+a wire capacitor; tests/test_bias_loop.py puts the loop probe into it and into broken copies.
