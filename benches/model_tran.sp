@@ -86,6 +86,11 @@ BSN2 0 xh.xdut.xcore.xvar_gn2 I={gsv}*(v(xh.xdut.xcore.xvar_t2) - v(msn2))*v(swi
 
 .ic v(xh.xdut.outp)={vdd+0.005} v(xh.xdut.outn)={vdd-0.005}
 
+* PAIR P-WELL
+* 0 V in the operating point, as benches/tb.spice holds it (design note 100)
+.nodeset v(xh.xdut.pw)=0
+.ic v(xh.xdut.pw)=0
+
 * START KICK
 * as benches/tb.spice: 0.1 ns of 10 mA (LN) or 3 mA (LP) across the tank, about the final swing
 IKICK xh.xdut.outn xh.xdut.outp PWL(0 0 10p {3m+7m*lnp} 110p {3m+7m*lnp} 120p 0)

@@ -115,7 +115,7 @@ XSD2 pd2 nd2 slt slr vdd 0 varactor_held d2={-dg}
 * 1 pC across the tank at 20 ps, the operating point left balanced: the swing is near its level
 * within 2 ns (an imbalance set by .ic moves the bias filter's operating point, design note 60)
 .if (macro == 1)
-IKICK xh.xdut.outn xh.xdut.outp PULSE(0 10m 20p 10p 10p 90p 1)
+IPNK xh.xdut.outn xh.xdut.outp PULSE(0 10m 20p 10p 10p 90p 1)
 .endif
 
 * GATE HOLD

@@ -43,4 +43,11 @@ IINJ ninj 0 PWL(0 0 {tinj} 0 {tinj+0.5n} {iinj*(1+lnp)})
 * and VB off their levels in the operating point: the tail ran at 2.50 mA against 2.97 for
 * microseconds (tt, LN, band 11).
 IKICK xh.xdut.outn xh.xdut.outp PWL(0 0 10p {kick*(3m+7m*lnp)} 110p {kick*(3m+7m*lnp)} 120p 0)
+
+* PAIR P-WELL
+* 0 V in the operating point (its 4 Mohm tie sets 30 uV): with the bias block extracted, the
+* transient's operating point settled with PW at -8.55 V, LN band 11 running 55 MHz high
+* (design note 100)
+.nodeset v(xh.xdut.pw)=0
+.ic v(xh.xdut.pw)=0
 .endif
