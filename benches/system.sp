@@ -28,8 +28,8 @@ VRST rsts 0 PWL(0 {vdig} 2n {vdig} 2.2n 0 60n 0 60.2n {vdig})
 XBRST rst_n rsts vdig 0 sg13g2_buf_2
 
 * CONTROL LOGIC
-* system_cosim holds vco_ctrl and the bench's requests (en, then ln once en_tail has run);
-* done rises a few cycles after the second en_tail and ends the run
+* system_cosim holds vco_ctrl and the bench's requests (en, then ln as soon as en_tail is
+* seen); done rises 2 cycles after the second en_tail and ends the run
 * one threshold: a sample inside an edge must not read as X (design note 55)
 .model tologic adc_bridge(in_low={0.5*vdig} in_high={0.5*vdig})
 .model fromlogic dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
@@ -47,10 +47,12 @@ CKICK xh.et xh.xdut.outp 2f
 * pins through the kit's buffers, IREF, loop filter, VVAR and the CML divider load (harness)
 XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness divgate=1
 
-* tmax 5 ns: the tank is off through the two 24 us waits (clamp on, divider unpowered);
-* while it runs, its own truncation error sets the step (about 7 ps). With 25 ns the tail's
-* npn13G2 stopped the run at the second en_tail (timestep too small).
-.options method=trap reltol=1e-4
+* tmax 10 ns: the tank is off through the two 24 us waits (clamp on, divider unpowered);
+* while it runs, its own truncation error sets the step. With 20 ns the tail's npn13G2
+* stopped the run at the first en_tail at ff_hot_lowv (timestep too small).
+* reltol 1e-3: the swings within 2.4 mVppd of 1e-4's; f0 reads 0.2 to 0.5% low (the
+* step grows to 11 to 18 ps while the tank runs), and no row here judges it (design note 95)
+.options method=trap reltol=1e-3
 
 .control
 set wr_singlescale

@@ -4,8 +4,7 @@
 
 module system_cosim #(
   parameter int START_CYCLES = 4,   // reset release to en
-  parameter int HOLD_CYCLES = 1,    // low power's oscillation after en_tail, in cycles
-  parameter int DONE_CYCLES = 3,    // low noise's oscillation after en_tail, in cycles
+  parameter int DONE_CYCLES = 1,    // low noise's oscillation after en_tail, in cycles
   parameter logic [1:0] BAND = 2'b01
 ) (
   input  wire clk,
@@ -19,9 +18,10 @@ module system_cosim #(
 );
 
   // REQUESTS
-  // en in low power, low noise once en_tail has run HOLD_CYCLES, done DONE_CYCLES after
-  // the logic's second en_tail; the logic's synchronizers add about 3 cycles to the first
-  typedef enum logic [2:0] {START, FIRST, HOLD, DROP, SECOND, RUN, DONE} phase_t;
+  // en in low power, low noise as soon as en_tail is seen, done DONE_CYCLES after the
+  // logic's second en_tail. The logic's request synchronizers still hold low power for
+  // 4 cycles (100 ns), and done comes 2 cycles (50 ns) after the second en_tail.
+  typedef enum logic [2:0] {START, FIRST, DROP, SECOND, RUN, DONE} phase_t;
   phase_t     phase;
   logic       en;
   logic       ln_req;
@@ -42,10 +42,6 @@ module system_cosim #(
           phase <= FIRST;
         end
         FIRST: if (en_tail) begin
-          count <= '0;
-          phase <= HOLD;
-        end
-        HOLD: if (count == HOLD_CYCLES - 1) begin
           ln_req <= 1'b1;
           phase <= DROP;
         end

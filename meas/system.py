@@ -15,8 +15,8 @@ from meas.wave import MeasError, frequency, read_table, swing_ppd
 DECK = "benches/system.sp"
 VVP = "build/rtl/system_cosim.vvp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-TMAX = "5n"             # the waits; the oscillation's truncation error sets its own step
-WINDOW = 8e-9          # read window, as bench osc's 27-35 ns
+TMAX = "10n"            # the waits (20 ns stalled the tail at ff_hot_lowv)
+WINDOW = 8e-9          # read window at the end of each mode's oscillation
 GUARD = 2e-9           # window's end before en_tail falls (pin buffer and clamp)
 SETTLED = 0.02         # swing in the window against the window before it
 TAIL = "l.xh.xdut.xle.le#branch"

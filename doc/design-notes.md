@@ -767,3 +767,13 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     1.6 MHz/V. A gate servo with two low-pass stages held the frequency where the released tank
     runs (one stage held it 20 MHz high) but left each gate's average 2.3 mV off its level,
     against 0.3 to 0.45 mV with one stage: the benches keep one stage.
+95. **Bench system spent its CPU on oscillation that no figure read.** Cause: the tank ran 223
+    ns (123 LP, 100 LN) at reltol 1e-4 for two 8 ns reads, about 80% of the run's CPU; the
+    waits ran at tmax 5 ns. Fix: the bench's requests (not the logic) raise ln_req the cycle
+    en_tail is seen and end the run 2 cycles after the second en_tail (98 and 50 ns of
+    oscillation; the logic's synchronizers set the first); reltol 1e-3; tmax 10 ns (20 ns
+    stopped the run at the first en_tail at ff_hot_lowv, timestep too small in the tail's
+    npn13G2). Run: `signoff sim signoff/vco.toml system`, tt 153.7 to 58.3 s, ff_hot_lowv 148.8
+    to 50.6 s, the swings within 2.4 mVppd (a tenth of the margin is 11.8); f0 reads 0.2 to
+    0.5% low at reltol 1e-3 (the step grows to 11 to 18 ps while the tank runs) and is not
+    judged here (record: Bench cost: system, osc, current, startup and headroom).

@@ -25,11 +25,12 @@ the .vvp is missing (ngspice would hang at its load), runs ngspice and measures.
 | `en` with low power, band 01 | 4 cycles after the release | bench request |
 | `en_bias` | after the logic's two-flop reset and request synchronizers | vco_ctrl |
 | `en_tail` | WAIT_CYCLES (960, 24 us) after `en_bias` | vco_ctrl |
-| `ln_req` | 1 cycle after `en_tail` | bench request |
+| `ln_req` | the cycle `en_tail` is seen | bench request |
 | `en_tail` low, `ln` high, full wait again, `en_tail` | 24 us | vco_ctrl |
-| end of run | 3 cycles after the second `en_tail` | bench request |
+| end of run | 2 cycles after the second `en_tail` | bench request |
 
-Each mode oscillates about 75 to 100 ns; the tank settles within 20 ns of `en_tail`.
+Low power oscillates 98 ns, the time the logic's request synchronizers take to act on
+`ln_req`; low noise 50 ns. The tank settles within 20 ns of `en_tail`.
 
 The read window of each mode is the last 8 ns of its oscillation (before `en_tail` falls,
 less 2 ns, and the end of the run). The script finds both from the pins themselves and fails
@@ -49,7 +50,9 @@ edges each took the whole macro through tens of small steps (37 s a microsecond 
 divider off). Fixes: the harness's `divgate` powers the divider with EN_TAIL (a synthesizer
 enables its divider with the VCO), the clock is a digital source into the logic (bench ctrl_sim
 keeps the kit-buffered clock), and tmax is 5 ns. With 25 ns the tail's npn13G2 stopped the run
-at the second en_tail (timestep too small).
+at the second en_tail (timestep too small). Design note 95 then cut the oscillation from 223 to
+148 ns (the requests above), set reltol 1e-3 and tmax 10 ns; with 20 ns the tail stopped the
+run at the first en_tail at ff_hot_lowv.
 
 | Run | Corner | CPU time | Result |
 |---|---|---|---|
@@ -58,6 +61,9 @@ at the second en_tail (timestep too small).
 | clean-clone CI, five corners (ddb169a) | all | about 32 min of run time in all | row met |
 | clean-clone CI, five corners, core fingers merged (534c638) | all | about 16 min of run time in all | row met |
 | clean-clone CI, five corners, the pair in its isolated p-well (fd1470e) | all | about 18 min of run time in all | row met, below |
+| signoff sim, core, tail and buffer extracted, before design note 95 | tt | 153.7 s | LP 610.8, LN 1158.2 mVppd |
+| the same, after design note 95 | tt | 58.3 s | LP 612.8, LN 1160.6 mVppd |
+| the same, after design note 95 | five corners | 300 s in all | row met, below |
 
 ## Figures
 
@@ -76,3 +82,14 @@ where the divider toggles at f0/2.
 
 Row main_with_logic (at least 400 mVppd) is met at every corner; the same swings as bench osc
 within 1% where both ran.
+
+After design note 95: `signoff sim` of bench system, core, tail and buffer extracted (the
+buffer's fingers merged), bias schematic.
+
+| Corner | LP | LN | CPU (s) |
+|---|---|---|---|
+| tt | 612.8 | 1160.6 | 58.3 |
+| ss_cold | 604.8 | 1153.9 | 62.7 |
+| ff_hot | 605.7 | 1126.1 | 63.5 |
+| ff_hot_lowv | 518.9 | 1009.4 | 50.6 |
+| ss_cold_highv | 702.9 | 1291.4 | 65.2 |
