@@ -27,6 +27,7 @@ XLK ekx 0 coil_emitter
 * the extraction names the ten tail devices x20 to x29; x20's rise stands for all ten
 
 * START
+* kicked as bench osc (design note 96); reltol 1e-4 (design note 97)
 .ic v(xh.xdut.outp)={vdd+sdc*pstep+0.005} v(xh.xdut.outn)={vdd+sdc*pstep-0.005}
 .options method=trap reltol=1e-4
 
@@ -35,6 +36,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x20.t) l.xh.xdut.xle.le#branch v(ck) v(ek) i(vck)
 let runs = 0
+alterparam kick=1
 * MODES: LN, then LP; band 11 at Vtune 0.2 V, the largest swing and deepest CS dip
 foreach lnv 1 0
   alterparam lnp=$lnv
@@ -42,12 +44,12 @@ foreach lnv 1 0
   alterparam b0=1
   alterparam vt=0.2
   reset
-  * post_headroom reads 27-35 ns
-  tran 2p 35n 20n 8p
+  * post_headroom reads 12-20 ns
+  tran 2p 20n 10n 8p
   let runs = runs + 1
   wrdata hr-tran-{$lnv}.txt v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x20.t) l.xh.xdut.xle.le#branch
-  meas tran vbop avg v(xh.xdut.vb) from=27n to=35n
-  meas tran dtop avg v(xh.xdut.xt.x20.t) from=27n to=35n
+  meas tran vbop avg v(xh.xdut.vb) from=12n to=20n
+  meas tran dtop avg v(xh.xdut.xt.x20.t) from=12n to=20n
   * knee sweep at the operating base voltage and temperature rise
   alterparam vbk=$&vbop
   alterparam dtk=$&dtop

@@ -17,10 +17,10 @@ alterparam lnp=0
 alterparam et0=0
 alterparam ten=0.5n
 reset
-* 40 ns reads a t90 up to about 17 ns, under the 30 ns budget; a longer one fails the
-* measure as not settled, never passes. Cut from 80 ns for CI time: 25, 30, 40 and 80 ns
-* records of the clean-clone run of ddb169a (ss_cold, two samples) give t90 within 4 ps.
-tran 2p 40n 0 8p
+* 30 ns reads a t90 up to about 13 ns; a longer one fails the measure as not settled,
+* never passes. Cut from 80 ns for CI time: 25, 30, 40 and 80 ns records of the
+* clean-clone run of ddb169a (ss_cold, two samples) give t90 within 4 ps.
+tran 2p 30n 0 8p
 wrdata startup.txt v(xh.xdut.outp) v(xh.xdut.outn)
 echo "transients = 1"
 .endcontrol

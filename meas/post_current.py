@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from meas import values
-from meas.post_osc import MODES, RE, T0, T1, tail_ma   # the same 35 ns runs as bench osc
+from meas.post_osc import MODES, RE, T0, T1, tail_ma   # the same 18 ns runs as bench osc
 from meas.wave import MeasError, cycle_frequency, read_table
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from meas import values
 from meas.wave import MeasError, read_table
 
-T0, T1 = 27e-9, 35e-9          # settled window of the deck's 35 ns runs
+T0, T1 = 12e-9, 20e-9          # settled window of the deck's kicked 20 ns runs
 MODES = {"1": "ln", "0": "lp"}
 
 

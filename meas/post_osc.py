@@ -5,7 +5,7 @@ import sys
 from meas import values
 from meas.wave import MeasError, frequency, read_table, swing_ppd
 
-T0, T1 = 27e-9, 35e-9          # settled window of the deck's 35 ns runs
+T0, T1 = 12e-9, 18e-9          # settled window of the deck's kicked 18 ns runs
 MODES = {"1": "ln", "0": "lp"}
 RE = "l.xh.xdut.xle.le#branch"   # emitter current, within 0.4% of the collector's at beta >= 270
 

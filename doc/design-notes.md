@@ -777,3 +777,25 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     to 50.6 s, the swings within 2.4 mVppd (a tenth of the margin is 11.8); f0 reads 0.2 to
     0.5% low at reltol 1e-3 (the step grows to 11 to 18 ps while the tank runs) and is not
     judged here (record: Bench cost: system, osc, current, startup and headroom).
+96. **Benches osc, current and headroom waited 20 ns for a 5 mV start.** Cause: the tank took 6
+    to 7 ns to reach full swing and the reads began at 27 ns. Fix: the kick of design note 94
+    (not in bench startup, which measures the start), osc and current read 12 to 18 ns of 18 ns
+    runs, headroom 12 to 20 ns; startup runs 30 ns (t90 within 7 ps of the 40 ns run).
+    Whole-macro transient a corner: osc 70 to 36 ns, current 560 to 288 ns (8 samples), startup
+    360 to 270 ns (ss_cold and 8 samples), headroom 70 to 40 ns. Runs at tt and the worst
+    corners: swing within 0.41 mVppd, tail current within 1.6 uA (a tenth of the margin is 4.4
+    uA LN, 3.3 uA LP at ss_cold_highv), headroom within 0.9 mV; CPU at tt osc 26.8 to 15.9 s,
+    current 199.8 to 124.1 s.
+97. **reltol 1e-3 put the operating point of mismatch samples on a false solution.** Cause: the
+    looser tolerance let the operating point settle on a false solution. At reltol 1e-3 (tried
+    in osc, current, headroom and startup), samples 1, 2, 5 and 6 of the six of bench current
+    (tt) that ran started from a point with the pair's p-well at -8.55 V (its tie to VSS is 4
+    Mohm), CS at 0.32 V against 0.64 V, and read the tail current up to 23 uA low (3.05108
+    against 3.07415 mA, sample 5, LN); the nominal corners landed right. The step stayed at the
+    8 ps ceiling, so the tolerance bought nothing in these decks. Fix: reltol 1e-4 in osc,
+    current, headroom and startup. Bench system starts with both enables low and settles for 24
+    us before any read; its p-well starts under 30 uV at ss_cold and ss_cold_highv, and its
+    tail current matches reltol 1e-4's within 0.1 uA at tt and ff_hot_lowv. The decks of design
+    note 94 run at 1e-3 without samples; not checked here. Run: `signoff sim -j 1
+    signoff/vco.toml current --corner tt`, each sample's `xh.xdut.pw` in the initial solution
+    of its run log.
