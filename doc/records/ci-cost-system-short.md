@@ -25,7 +25,9 @@ its ngspice processes. Other work shared the machine, so the ratios are indicati
 | osc | tt | 26.8 | 15.9 | side by side |
 | osc | ss_cold_highv | 31.1 | 16.9 (20 ns runs) | side by side |
 | current | tt, 8 samples | 199.8 | 124.1 | one after the other, each set beside one other run |
+| startup | tt, no samples | 16.5 | 12.7 | side by side |
 | startup | tt and ss_cold, 8 samples each (18 runs) | 265.1 | 200.0 | side by side, `-j 1` |
+| headroom | tt | 37.8 | 23.3 | side by side |
 | headroom | tt and ss_cold | 73.0 | 46.0 | side by side, `-j 1` |
 
 ## Bench system (reltol 1e-3, tmax 10 ns, the requests of design note 95)
@@ -51,7 +53,7 @@ Trials at tt (one run each, by hand, the deck of bench system as written by `mea
 |---|---|---|---|---|
 | before (reltol 1e-4, tmax 5 ns, 223 ns oscillating) | 153.7 | 610.77 / 1158.2 | 2.3758 | the first 24.2 us took 13.5 s |
 | new requests, reltol 1e-4, tmax 10 ns | 96.5 | 610.77 / 1158.7 | 2.3758 | the requests alone move no figure |
-| new requests, reltol 1e-3, tmax 10 ns (the bench) | 58.3 | 612.79 / 1160.6 | 2.3635 | |
+| new requests, reltol 1e-3, tmax 10 ns (the bench) | 58.3 | 612.79 / 1160.6 | 2.3635 | the first 24.2 us took 8.2 s |
 | new requests, reltol 1e-3, tmax 20 ns | 51.2 | 612.81 / 1160.5 | 2.3635 | at ff_hot_lowv: timestep too small at the first en_tail, in the tail's npn13G2 |
 | the bench and a digital source ticking every 8 ps while EN_TAIL is high | 54.5 | 612.79 / 1160.6 | 2.3635 | events of a digital node do not bound the analog step |
 
