@@ -38,6 +38,11 @@ ALIN [rst_n] [drst] tologic
 ADUT [dclk drst] [deb det dln db1 db0 ddone] ctrl
 ALOUT [deb det dln db1 db0 ddone] [ebs ets lns b1s b0s done] fromlogic
 
+* PAIR P-WELL
+* 0 V in the operating point, as benches/tb.spice holds it (design note 100)
+.nodeset v(xh.xdut.pw)=0
+.ic v(xh.xdut.pw)=0
+
 * START KICK
 * ngspice's devices make no noise: EN_TAIL's edge reaches one side of the tank through 2 fF,
 * a few mV, as bench startup's 1 mV kick (a start from the drawn asymmetry alone took 20 ns)

@@ -872,3 +872,18 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     note 94 run at 1e-3 without samples; not checked here. Run: `signoff sim -j 1
     signoff/vco.toml current --corner tt`, each sample's `xh.xdut.pw` in the initial solution
     of its run log.
+
+## The pair's p-well in the operating point
+
+100. **With the bias block extracted, LN ran 40 to 55 MHz high at tt.** Bench tuning on main
+    after the bias block's merge read LN band 11 at 2.742 GHz (Vtune 0.2 V; 2.690 before) and
+    every LN band 5 to 53 MHz high, LP unchanged; bench pushing's first run in LN band 11 read
+    55 MHz above its second, 30 mV lower. Cause: the transient's operating point (with the
+    tank's .ic) settled with the pair's isolated p-well PW at -8.55 V, which its 4 Mohm tie pulls
+    back over milliseconds: CS sat 0.2 V low and the pair's body effect moved the tank; a plain
+    `op` of the same netlist found PW at 30 uV, and the schematic bias block's netlist found it
+    too. Fix: PW held at 0 V in the operating point (.nodeset and .ic, benches/tb.spice, and
+    benches/model_tran.sp and benches/system.sp, which do not include it). Run (pushing deck, tt,
+    LN band 11, Vtune 0.2 V, one transient): PW -8.550 V and 2743.0 MHz before, 0.000 V and
+    2688.6 MHz after, as with the schematic bias block (2688.6 MHz). The false point is the one
+    design note 97 met in mismatch samples at reltol 1e-3.
