@@ -1,16 +1,32 @@
 """Parallel MOS fingers of an extracted netlist merged into one instance with m.
 
-Magic gives each drawn finger its own device (265 in core); fingers on the same four nets with
-the same sizes and junction areas are exact parallel copies, so one instance with m=N simulates
-the same circuit at about half the CPU time. Capacitors, resistors and every other line pass
-through unchanged. Mismatch: a group shares one draw, and the kit scales its threshold and
-mobility draws by 1/sqrt(m w l), so the group keeps its fingers' combined spread; only the
-small absolute dw and dl draws are not averaged. Usage: reduce_pex.py EXTRACTED.spice OUT.spice
+Magic gives each drawn finger its own device (265 in core); fingers between the same two
+diffusion nets, on the same gate and body, with the same model and sizes, are parallel copies,
+whichever of the two nets Magic names the drain, so one instance with m=N simulates the same
+circuit at a fraction of the CPU time. The instance's junction areas and perimeters are the
+group's means, each finger's taken with its drain and source in the instance's order, so each
+diffusion net keeps the summed junction of its fingers (edge fingers share less diffusion
+than inner ones). Capacitors, resistors and every other line pass through unchanged. Mismatch:
+a group shares one draw, and the kit scales its threshold and mobility draws by 1/sqrt(m w l),
+so the group keeps its fingers' combined spread; only the small absolute dw and dl draws are
+not averaged. Usage: reduce_pex.py EXTRACTED.spice OUT.spice
 """
 import re
 import sys
 
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+JUNCTION = ("ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def value(text):
+    """A SPICE number with its scale suffix."""
+    m = NUMBER.match(text)
+    if not m:
+        raise ValueError(f"not a number: {text}")
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
 
 
 def reduce(text):
@@ -23,9 +39,11 @@ def reduce(text):
         nonlocal instances
         instances += len(order)
         for key in order:
-            name, m = groups[key]
-            params = [p for p in key[5:] if not p.lower().startswith("m=")]
-            out.append(" ".join([name, *key[:5], *params] + ([f"m={m:g}"] if m != 1 else [])))
+            name, m, sums = groups[key]
+            d, s = key[0]
+            junction = [f"{k}={sums[k] / m:.6g}" for k in JUNCTION if k in sums]
+            out.append(" ".join([name, d, key[1], s, *key[2:4], *key[4:], *junction]
+                                + ([f"m={m:g}"] if m != 1 else [])))
         groups.clear()
         order.clear()
 
@@ -33,16 +51,27 @@ def reduce(text):
         f = line.split()
         if len(f) >= 6 and f[0][0] in "Xx" and MOS.match(f[5].lower()):
             fingers += 1
-            m = 1.0
+            d, g, s, b, model = f[1:6]
+            params = {}
             for p in f[6:]:
-                if p.lower().startswith("m="):
-                    m = float(p[2:])
-            key = tuple(f[1:6]) + tuple(sorted(p for p in f[6:] if not p.lower().startswith("m=")))
+                k, _, v = p.partition("=")
+                params[k.lower()] = v
+            m = value(params.pop("m")) if "m" in params else 1.0
+            junction = {k: value(params.pop(k)) for k in JUNCTION if k in params}
+            if s < d:
+                d, s = s, d
+                for a, b_ in (("ad", "as"), ("pd", "ps")):
+                    if a in junction or b_ in junction:
+                        junction[a], junction[b_] = junction.get(b_, 0.0), junction.get(a, 0.0)
+            key = ((d, s), g, b, model) + tuple(sorted(f"{k}={v}" for k, v in params.items()))
             if key in groups:
                 groups[key][1] += m
             else:
-                groups[key] = [f[0], m]
+                groups[key] = [f[0], m, {}]
                 order.append(key)
+            sums = groups[key][2]
+            for k, v in junction.items():
+                sums[k] = sums.get(k, 0.0) + m * v
             continue
         if line.lower().startswith(".ends"):
             flush()

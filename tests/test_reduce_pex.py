@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import reduce_pex  # noqa: E402
@@ -31,13 +33,31 @@ def instances(text):
 
 
 def test_parallel_fingers_merge_with_their_m():
+    """Fingers with drain and source exchanged or with other junction areas are still parallel
+    copies: one instance, m=6, each diffusion net keeping its summed junction."""
     out, fingers, inst = reduce_pex.reduce(NETLIST)
     rows = instances(out)
-    assert (fingers, inst) == (5, 3)
-    assert rows["X0"] == (("S", "A", "B", "VSS", "sg13_lv_nmos"), 4.0)
-    # other junction areas, or source and drain exchanged: kept apart
-    assert rows["X2"][1] == 1.0 and rows["X3"][1] == 1.0
-    assert "X1" not in rows and "X4" not in rows
+    assert (fingers, inst) == (5, 1)
+    assert rows["X0"] == (("B", "A", "S", "VSS", "sg13_lv_nmos"), 6.0)
+    line = next(x for x in out.splitlines() if x.startswith("X0 "))
+    params = dict(p.split("=") for p in line.split()[6:])
+    # net B: 0.95 pF of drain on X0, X1, X3 (source there), X4 (m=2); none on X2
+    assert reduce_pex.value(params["ad"]) * 6 == pytest.approx(5 * 0.95e-12)
+    assert reduce_pex.value(params["as"]) * 6 == pytest.approx(6 * 0.95e-12)
+    assert reduce_pex.value(params["pd"]) * 6 == pytest.approx(5 * 5.38e-6)
+    assert params["w"] == "5u" and params["l"] == "0.13u"
+
+
+def test_other_sizes_stay_apart():
+    out, fingers, inst = reduce_pex.reduce(
+        ".subckt c D G S B\nX0 D G S B sg13_lv_pmos w=2u l=0.13u\nX1 S G D B sg13_lv_pmos w=2u l=0.26u\n.ends\n")
+    assert (fingers, inst) == (2, 2)
+
+
+def test_spice_numbers():
+    assert reduce_pex.value("1.9p") == pytest.approx(1.9e-12)
+    assert reduce_pex.value("2meg") == pytest.approx(2e6)
+    assert reduce_pex.value("0.01784") == pytest.approx(0.01784)
 
 
 def test_other_lines_pass_unchanged():

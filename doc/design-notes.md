@@ -887,3 +887,14 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     LN band 11, Vtune 0.2 V, one transient): PW -8.550 V and 2743.0 MHz before, 0.000 V and
     2688.6 MHz after, as with the schematic bias block (2688.6 MHz). The false point is the one
     design note 97 met in mismatch samples at reltol 1e-3.
+
+101. **Fingers with drain and source exchanged stayed apart in the merged netlists.** Cause:
+    layout/reduce_pex.py grouped fingers on the same four nets in Magic's order and with equal
+    junction areas, so a row's alternate fingers (drain and source exchanged) and its two edge
+    fingers (less shared diffusion) became separate instances: core 46, bias 62, buf 14 of 230,
+    388 and 42 fingers. Fix: a group is keyed on its two diffusion nets in either order; the
+    instance carries the group's mean junction areas and perimeters, each finger's taken in the
+    instance's order, so each net keeps its fingers' summed junction: core 23, bias 36, buf 5
+    instances. Run (the pushing deck's LN band 11 point at tt, 12 ns, the two netlists side by
+    side): 5.4 against 7.4 CPU-s, 2688.577 MHz and 1.0573 V in both; bench tuning at tt: every
+    row's figure as before to the printed digit. The mismatch samples draw anew with the groups.
