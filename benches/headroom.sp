@@ -24,7 +24,8 @@ XRXK ek ekx 0 rppd w=20u l=2.3u b=0
 XLK ekx 0 coil_emitter
 
 * OPERATING TEMPERATURE
-* the extraction names the ten tail devices x20 to x29; x20's rise stands for all ten
+* the extraction names the ten tail devices x21 to x30 (x20 before the tail's local MIM); x21's
+* rise stands for all ten
 
 * START
 * kicked as bench osc (design note 96); reltol 1e-4 (design note 97)
@@ -34,7 +35,7 @@ XLK ekx 0 coil_emitter
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x20.t) l.xh.xdut.xle.le#branch v(ck) v(ek) i(vck)
+save v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x21.t) l.xh.xdut.xle.le#branch v(ck) v(ek) i(vck)
 let runs = 0
 alterparam kick=1
 * MODES: LN, then LP; band 11 at Vtune 0.2 V, the largest swing and deepest CS dip
@@ -47,9 +48,9 @@ foreach lnv 1 0
   * post_headroom reads 12-20 ns
   tran 2p 20n 10n 8p
   let runs = runs + 1
-  wrdata hr-tran-{$lnv}.txt v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x20.t) l.xh.xdut.xle.le#branch
+  wrdata hr-tran-{$lnv}.txt v(xh.xdut.cs) v(xh.xdut.xt.ei) v(xh.xdut.vb) v(xh.xdut.xt.x21.t) l.xh.xdut.xle.le#branch
   meas tran vbop avg v(xh.xdut.vb) from=12n to=20n
-  meas tran dtop avg v(xh.xdut.xt.x20.t) from=12n to=20n
+  meas tran dtop avg v(xh.xdut.xt.x21.t) from=12n to=20n
   * knee sweep at the operating base voltage and temperature rise
   alterparam vbk=$&vbop
   alterparam dtk=$&dtop

@@ -11,7 +11,7 @@ from meas.wave import MeasError, read_table
 MODES = {"1": "ln", "0": "lp"}
 RE = "l.xh.xdut.xle.le#branch"
 VB = "v(xh.xdut.vb)"
-DT = "v(xh.xdut.xt.x20.t)"     # the first tail device's temperature rise, K
+DT = "v(xh.xdut.xt.x21.t)"     # the first tail device's temperature rise, K
 SETTLED = (27e-9, 35e-9)       # bench osc's window
 # one point, not two: bench osc's +-5 mV start moves the tail by about 2e-5
 SAME_REL, SAME_VB = 1e-3, 1e-3

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COLS = "l.xh.xdut.xle.le#branch v(xh.xdut.vb) v(xh.xdut.xt.x20.t)"
+COLS = "l.xh.xdut.xle.le#branch v(xh.xdut.vb) v(xh.xdut.xt.x21.t)"
 
 
 def write(folder, i_dc, i_op, i_set, vdd=1.2, v_end=None, vb=0.9727, dt=1.66):
