@@ -93,13 +93,13 @@ crossings: deps pex model
 	@for b in $(CROSS_BENCHES); do signoff sim -j 2 signoff/crossings/vco.toml $$b \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/$$b > build/crossings/$$b.txt 2>&1; \
 	  cat build/crossings/$$b.txt; done
-	$(PYTHON) signoff/crossings/record.py build/crossings doc/crossings.md
+	PYTHONPATH=. $(PYTHON) signoff/crossings/record.py build/crossings doc/crossings.md
 
 # PHASE-NOISE SWEEP, OUTSIDE CI
 # Full Vtune sweep of bench phase_noise at one corner, recorded against CI's three points
 # in doc/records/ (failures too): 72 transients and their slope fixtures, about three times
-# the bench's CPU time. signoff sim exits non-zero on a missed row but leaves its tables; the
-# post scripts fail on a missing one.
+# the bench's CPU time. signoff sim and ngspice exit non-zero on a missed row or a failed run but
+# leave what they wrote; the post scripts fail on a missing table, and the record says why.
 PN_SWEEP := 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
 PN_CI := build/signoff/vco.sim.phase_noise/spec/phase_noise/$(CORNER)
 PN_DIR := work/pn-sweep-$(CORNER)
@@ -110,17 +110,24 @@ pn-sweep: model
 	rm -rf $(PN_DIR) && mkdir -p $(PN_DIR) doc/records
 	cp $(PN_CI)/run.sp $(PN_CI)/cells.spice $(PN_CI)/../../../spice/.spiceinit $(PN_DIR)/
 	sed -i 's/foreach vtv 0.2 0.6 1.0/foreach vtv $(PN_SWEEP)/' $(PN_DIR)/run.sp
-	cd $(PN_DIR) && ngspice -b run.sp > run.log 2>&1
+	-cd $(PN_DIR) && ngspice -b run.sp > run.log 2>&1
 	PN_SWEEP="$(PN_SWEEP)" $(PYTHON) -m meas.pn_sweep $(PN_CI) $(PN_DIR) \
 	  $$(sed -n 's/^\.temp //p' $(PN_CI)/run.sp) $(CORNER) > doc/records/pn-sweep-$(CORNER).md; \
 	  status=$$?; cat doc/records/pn-sweep-$(CORNER).md; exit $$status
 
 # PUSHING HELD TO GROUND, OUTSIDE CI
 # Datasheet figure: fast supply pushing with VTUNE and VVAR on ground, recorded in doc/records/.
+PG_OUT := build/records/pushing-gnd-$(CORNER)
+PG_RUN := $(PG_OUT)/spec/pushing_gnd/$(CORNER)
+
 pushing-gnd: deps pex model
-	@mkdir -p doc/records
-	signoff sim signoff/records/vco.toml pushing_gnd --corner $(CORNER) > work/pushing-gnd-$(CORNER).txt 2>&1; \
+	@mkdir -p doc/records work
+	signoff sim signoff/records/vco.toml pushing_gnd --corner $(CORNER) --out $(PG_OUT) \
+	  > work/pushing-gnd-$(CORNER).txt 2>&1; \
 	  status=$$?; { echo "# Pushing held to ground at $(CORNER)"; echo; \
-	  echo "Bench pushing_gnd (signoff/records/vco.toml), core and tail extracted; fast read 3 to 6 ns after a 30 mV step, MHz/V."; \
-	  echo; echo '```'; grep -E '^(pushing_gnd|  kpush_gnd)' work/pushing-gnd-$(CORNER).txt; echo '```'; } \
+	  echo "Bench pushing_gnd (signoff/records/vco.toml): $$($(PYTHON) -m meas.netlists $(PG_RUN) 2>&1)."; \
+	  echo "Fast read 3 to 6 ns after a 30 mV step inward at Vtune 0.6 V, MHz/V, each band and mode."; \
+	  echo; echo '```'; grep -E '^(pushing_gnd|  kpush_gnd)' work/pushing-gnd-$(CORNER).txt; echo '```'; \
+	  if [ $$status -ne 0 ]; then echo; echo "signoff sim exited $$status; the run's last lines:"; \
+	    echo; echo '```'; tail -n 15 work/pushing-gnd-$(CORNER).txt | sed 's|$(CURDIR)/||g'; echo '```'; fi; } \
 	  > doc/records/pushing-gnd-$(CORNER).md; cat doc/records/pushing-gnd-$(CORNER).md; exit $$status

@@ -3,13 +3,18 @@ import re
 import sys
 from pathlib import Path
 
+from meas.netlists import describe
+
 HEAD = """# Crossings
 
 Each block's shortest bench run once at the crossings of the specification's ranges
-(architecture section 8): schematic, nominal (no mismatch), by `make crossings` with the
-configuration `signoff/crossings/vco.toml`, which CI does not run. Written by
-`signoff/crossings/record.py` from the runs' own output. The first run missed the tail
-current at tt_cold_wcs (3.160 mA in LN, 1.576 mA in LP); design note 39 mended it.
+(architecture section 8), nominal (no mismatch), by `make crossings` with the configuration
+`signoff/crossings/vco.toml`, which CI does not run. Written by `signoff/crossings/record.py`
+from the runs' own output and netlists. A first run on the schematic missed the tail current
+at tt_cold_wcs (3.160 mA in LN, 1.576 mA in LP); design note 39 mended it. On the four drawn
+blocks, bench headroom gave no value at any crossing: it reads the tail device's temperature
+node by a name the extraction no longer gives it (design note 98). signoff words a row "on the
+schematic" while any cell is a schematic, here the kit's pin buffers.
 
 | Crossing | Process | VDD (V) | Temp (C) | Passives and HBT |
 |---|---|---|---|---|
@@ -34,9 +39,21 @@ NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIG = re.compile(rf"(\w+)=({NUM})(?:\.\.({NUM}))?")
 
 
+def netlists(folder):
+    """Lines 'bench: what ran' from each bench's first corner folder that holds its cells."""
+    text = []
+    for log in sorted(Path(folder).glob("*.txt")):
+        runs = sorted((Path(folder) / log.stem / "spec" / log.stem).glob("*/cells.spice"))
+        what = describe(runs[0].parent) if runs else "no netlist found"
+        text.append(f"- {log.stem}: {what}")
+    return text
+
+
 def main(folder, out):
     figs, raw, rows, fails = {}, [], [], []
-    for log in sorted(Path(folder).glob("*.txt")):
+    logs = sorted(Path(folder).glob("*.txt"))
+    for log in logs:
+        got = set()
         for line in log.read_text().splitlines():
             m = RUN.match(line)
             if line.startswith("row "):
@@ -44,15 +61,19 @@ def main(folder, out):
             elif m and m.group(1) == log.stem:
                 bench, corner, rest = m.groups()
                 raw.append((bench, corner, rest))
+                got.add(corner)
                 found = FIG.findall(rest)
                 if not found:
                     fails.append(f"{bench} at {corner}: {rest}")
                 for name, a, b in found:
                     vals = [float(a)] + ([float(b)] if b else [])
                     figs[(bench, corner, name)] = vals
+        for c in CORNERS:
+            if c not in got:
+                fails.append(f"{log.stem} at {c}: no figures printed")
     if not raw:
         sys.exit(f"record: no bench output in {folder}")
-    text = [HEAD, "## Key figures\n",
+    text = [HEAD, "## Netlists\n"] + netlists(folder) + ["", "## Key figures\n",
             "| Crossing | " + " | ".join(k[3] for k in KEY) + " |",
             "|---" * (len(KEY) + 1) + "|"]
     for c in CORNERS:

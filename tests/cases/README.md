@@ -34,3 +34,7 @@ must name the gate nets as dead. tests/test_posts.py runs every post on the extr
 `bias_follower_cut.spice`: the extracted bias block cut down to the beta helper's follower (two
 finger lines, one continued with `+`), a device with its drain on X, C_f's thick-oxide gate and
 a wire capacitor; tests/test_bias_loop.py puts the loop probe into it and into broken copies.
+
+`netlists/`: a run folder's cells and deck cut down to one block of each kind (extracted with
+fingers merged, Magic's netlist as it is, a schematic, the kit's pin buffer) and one wiring
+include; tests/test_netlists.py holds the line that meas/netlists.py writes into a record's header.
