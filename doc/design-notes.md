@@ -840,3 +840,24 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     1.6 MHz/V. A gate servo with two low-pass stages held the frequency where the released tank
     runs (one stage held it 20 MHz high) but left each gate's average 2.3 mV off its level,
     against 0.3 to 0.45 mV with one stage: the benches keep one stage.
+
+## Records on the drawn blocks
+
+98. **Bench headroom reads a tail device that is no longer there.** It reads the first tail
+    device's temperature node as `xt.x20.t` (Magic's instance number). Since the tail's local
+    MIM (note 81) the extraction numbers the ten npn13G2 X21 to X30, and X20 is a clamp PMOS
+    with no node t. Every run stops ("no such vector xh.xdut.xt.x20.t") and row tail_headroom is
+    not measured: `make crossings` at all eight crossings (doc/crossings.md), and CI's own bench
+    at tt (`signoff sim signoff/vco.toml headroom --corner tt`, the same error). Bench op_check
+    and its post script read the same name. Fix, for the benches' owner: find the tail's first
+    npn13g2 in the run's netlist rather than by its number, as meas/netnames.py does for inner
+    nets, so that a renumbering fails in words or follows the device.
+99. **Bench phase_noise defines its start kick twice.** The merge of the shorter phase_noise
+    bench (a86567d) and the kicked start of note 94 put two sources named IKICK across the
+    tank into one deck: `benches/tb.spice` now holds one (zero unless kick=1), and
+    `benches/phase_noise.sp` keeps its own 1 pC kick. ngspice stops at the netlist ("device
+    already exists, bail out"), so the bench gives no value at any corner: `make pn-sweep
+    CORNER=ff_hot` (the record "Phase-noise sweep at ff_hot"; CI's run and the sweep alike) and
+    `signoff sim signoff/vco.toml phase_noise --corner tt`, the same error. Each branch ran clean
+    alone. Fix, for the benches' owner: rename the bench's own source (tb.spice's stays at zero
+    there), which leaves the circuit each branch measured.
