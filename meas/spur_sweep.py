@@ -3,6 +3,7 @@
 Usage: python3 -m meas.spur_sweep RUN_DIR > table.md
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,15 @@ from meas.model import spectrum_db, spur_dbc
 from meas.wave import MeasError, read_table
 
 RIPPLE = (10e6, 20e6, 50e6, 100e6, 200e6)
+VA = os.path.join(mb.ROOT, "model", "vco.va")
+
+
+def default(name):
+    """A parameter's default in model/vco.va, as written there."""
+    m = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", open(VA).read())
+    if not m:
+        mb.fail(f"no default of {name} in model/vco.va")
+    return float(m.group(1))
 
 
 def main(argv):
@@ -20,6 +30,12 @@ def main(argv):
     run = os.path.abspath(argv[1])
     os.makedirs(run, exist_ok=True)
     os.environ.setdefault("SIGNOFF_VDIG", "1.2")
+    print("# Spur against ripple frequency\n")
+    print("The Verilog-A model with its typical-corner defaults alone (model/vco.va, no fit at a "
+          "corner and no transistor run): LN band 11, Vtune 0.2 V, 20 mVpp ripple of 0.3 ns "
+          "edges on VDD through 1 ohm and 10 pF, spectrum over 0.1 to 1.1 us. Fast pushing "
+          f"{default('ln11_kf') / 1e6:.1f} MHz/V, DC pushing {default('k_dc') / 1e6:.0f} MHz/V, "
+          f"K_I {default('k_i') / 1e9:.0f} GHz/A. Bench spur fits the model at each corner.\n")
     print("| Ripple (MHz) | Spur (dBc) | Offset (MHz) |")
     print("|---|---|---|")
     for fr in RIPPLE:

@@ -124,7 +124,7 @@ Phase noise is an ESTIMATE from .noise and transients (doc/phase-noise.md).
 |---|---|---|
 | VTUNE and VVAR on VDD, fast (3 to 6 ns after a 30 mV step) | 9.1 (ff_hot_lowv) to 14.6 (tt) MHz/V, worst LN band 11 | bench pushing, extracted, run fd1470e |
 | VTUNE and VVAR on VDD, settled (DC) | 9.2 (tt) to 12.5 (ff_hot) MHz/V | bench pushing, extracted, run fd1470e |
-| VTUNE and VVAR held to ground, fast (3 to 6 ns after a 30 mV step, Vtune 0.6 V) | 175 (ff_hot_lowv) to 347 (ss_cold) MHz/V over the five corners, each band and mode | bench pushing_gnd (`make pushing-gnd`), extracted, doc/records/pushing-gnd-CORNER.md, revision a70a774, before the pair's isolated p-well (design note 69), not rerun |
+| VTUNE and VVAR held to ground, fast (3 to 6 ns after a 30 mV step, Vtune 0.6 V) | 166 (ff_hot_lowv) to 343 (ss_cold) MHz/V over the five corners, each band and mode | bench pushing_gnd (`make pushing-gnd`), core, tail, bias and buf extracted, the records "Pushing held to ground" at each corner, revision 0bb7536 |
 | model, 20 mVpp 50 MHz edged ripple | -58.2 dBc (tt, ss_cold_highv) to -62.5 dBc (ff_hot_lowv); the -50 dBc stretch is met | bench spur, model fitted at each corner, run fd1470e |
 
 ## Curves
@@ -192,14 +192,16 @@ Benches model and spur, run fd1470e (model fitted to the extracted transistors a
 
 ## Not run
 
-- Range crossings (doc/crossings.md) ran on the schematic core before it was drawn; not rerun
-  with the extracted core.
-- The full Vtune sweep of the phase-noise estimate (`make pn-sweep`, doc/records/) ran on the
-  schematic at tt and ss_cold_highv; CI reads Vtune 0.2, 0.6 and 1.0 V with the core extracted.
+- The tail's V_CE headroom at the range crossings: in the record "Crossings" (the four blocks
+  extracted) bench headroom gave no value at any crossing (design note 98); the other benches
+  there met every row.
+- The full Vtune sweep of the phase-noise estimate (`make pn-sweep`) at ff_hot: the run failed
+  at its netlist, as bench phase_noise does at every corner (design note 99). The sweeps at tt
+  and ss_cold_highv ran before bias and buffer were drawn; CI reads Vtune 0.2, 0.6 and 1.0 V.
 - Mismatch: 8 fixed seeds on the tail-current, supply-current and start-up rows only.
-- The spur against ripple frequency (`make spur-sweep`) uses the model's typical defaults,
-  whose fast pushing (about 26 MHz/V) dates from before the pair's isolated p-well; not rerun.
-- Pushing held to ground (`make pushing-gnd`) ran before the isolated p-well; not rerun.
+- The spur against ripple frequency with the pushing fitted at a corner: `make spur-sweep` (the
+  record "Spur against ripple frequency", revision 0bb7536) runs the model's typical defaults,
+  whose fast pushing (25.8 MHz/V, LN band 11) dates from before the pair's isolated p-well.
 - Phase noise is an estimate; ngspice has no periodic noise analysis. The pair's flicker noise
   is left out at 1 MHz (doc/phase-noise.md).
 - The coils are lumped models with fixed Q; no electromagnetic simulation.

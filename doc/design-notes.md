@@ -847,9 +847,9 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     device's temperature node as `xt.x20.t` (Magic's instance number). Since the tail's local
     MIM (note 81) the extraction numbers the ten npn13G2 X21 to X30, and X20 is a clamp PMOS
     with no node t. Every run stops ("no such vector xh.xdut.xt.x20.t") and row tail_headroom is
-    not measured: `make crossings` at all eight crossings (doc/crossings.md), and CI's own bench
-    at tt (`signoff sim signoff/vco.toml headroom --corner tt`, the same error). Bench op_check
-    and its post script read the same name. Fix, for the benches' owner: find the tail's first
+    not measured: `make crossings` at all eight crossings (the record "Crossings"), and CI's
+    own bench at tt (`signoff sim signoff/vco.toml headroom --corner tt`, the same error).
+    Bench op_check and its post script read the same name. Fix, for the benches' owner: find the tail's first
     npn13g2 in the run's netlist rather than by its number, as meas/netnames.py does for inner
     nets, so that a renumbering fails in words or follows the device.
 99. **Bench phase_noise defines its start kick twice.** The merge of the shorter phase_noise

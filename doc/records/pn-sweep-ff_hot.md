@@ -28,3 +28,5 @@ post_phase_noise: lp: work/pn-sweep-ff_hot/pn-tail-lf-0.txt: no such file (did t
 post_phase_noise (estimate): missing 24 of 24: ('kvco_peak_mhz_v', 'ln', '00'), ('kvco_peak_mhz_v', 'ln', '01'), ('kvco_peak_mhz_v', 'ln', '10'), ('kvco_peak_mhz_v', 'ln', '11'), ('kvco_peak_mhz_v', ' ...
 ```
 
+
+Cause: the deck holds two sources named IKICK, benches/tb.spice's and the bench's own (design note 99).
