@@ -851,7 +851,8 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     own bench at tt (`signoff sim signoff/vco.toml headroom --corner tt`, the same error).
     Bench op_check and its post script read the same name. Fix, for the benches' owner: find the tail's first
     npn13g2 in the run's netlist rather than by its number, as meas/netnames.py does for inner
-    nets, so that a renumbering fails in words or follows the device.
+    nets, so that a renumbering fails in words or follows the device. A copy of CI's run at tt
+    reading x21 ran clean: V_CE margin 421.6 mV in LN, 568.2 in LP (trial, not a record).
 99. **Bench phase_noise defines its start kick twice.** The merge of the shorter phase_noise
     bench (a86567d) and the kicked start of note 94 put two sources named IKICK across the
     tank into one deck: `benches/tb.spice` now holds one (zero unless kick=1), and
@@ -860,4 +861,5 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     CORNER=ff_hot` (the record "Phase-noise sweep at ff_hot"; CI's run and the sweep alike) and
     `signoff sim signoff/vco.toml phase_noise --corner tt`, the same error. Each branch ran clean
     alone. Fix, for the benches' owner: rename the bench's own source (tb.spice's stays at zero
-    there), which leaves the circuit each branch measured.
+    there), which leaves the circuit each branch measured; a copy of the ff_hot run so renamed
+    ran past the netlist into its fixtures (stopped after 90 s, a trial).
