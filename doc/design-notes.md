@@ -840,6 +840,7 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     1.6 MHz/V. A gate servo with two low-pass stages held the frequency where the released tank
     runs (one stage held it 20 MHz high) but left each gate's average 2.3 mV off its level,
     against 0.3 to 0.45 mV with one stage: the benches keep one stage.
+
 95. **Bench system spent its CPU on oscillation that no figure read.** Cause: the tank ran 223
     ns (123 LP, 100 LN) at reltol 1e-4 for two 8 ns reads, about 80% of the run's CPU; the
     waits ran at tmax 5 ns. Fix: the bench's requests (not the logic) raise ln_req the cycle
@@ -872,6 +873,33 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     note 94 run at 1e-3 without samples; not checked here. Run: `signoff sim -j 1
     signoff/vco.toml current --corner tt`, each sample's `xh.xdut.pw` in the initial solution
     of its run log.
+
+## Records on the drawn blocks
+
+98. **Bench headroom reads a tail device that is no longer there.** It reads the first tail
+    device's temperature node as `xt.x20.t` (Magic's instance number). Since the tail's local
+    MIM (note 81) the extraction numbers the ten npn13G2 X21 to X30, and X20 is a clamp PMOS
+    with no node t. Every run stops ("no such vector xh.xdut.xt.x20.t") and row tail_headroom is
+    not measured: `make crossings` at all eight crossings (the record "Crossings"), and CI's
+    own bench at tt (`signoff sim signoff/vco.toml headroom --corner tt`, the same error).
+    Bench op_check and its post script read the same name. Fix, for the benches' owner: find the tail's first
+    npn13g2 in the run's netlist rather than by its number, as meas/netnames.py does for inner
+    nets, so that a renumbering fails in words or follows the device. A copy of CI's run at tt
+    reading x21 ran clean: V_CE margin 421.6 mV in LN, 568.2 in LP (trial, not a record).
+    Fixed in 650d0f0 (headroom, op_check and its post read x21, whose name the run fails on if
+    it moves again): `signoff sim signoff/vco.toml headroom --corner tt`, 421.62 mV.
+99. **Bench phase_noise defines its start kick twice.** The merge of the shorter phase_noise
+    bench (a86567d) and the kicked start of note 94 put two sources named IKICK across the
+    tank into one deck: `benches/tb.spice` now holds one (zero unless kick=1), and
+    `benches/phase_noise.sp` keeps its own 1 pC kick. ngspice stops at the netlist ("device
+    already exists, bail out"), so the bench gives no value at any corner: `make pn-sweep
+    CORNER=ff_hot` (the record "Phase-noise sweep at ff_hot"; CI's run and the sweep alike) and
+    `signoff sim signoff/vco.toml phase_noise --corner tt`, the same error. Each branch ran clean
+    alone. Fix, for the benches' owner: rename the bench's own source (tb.spice's stays at zero
+    there), which leaves the circuit each branch measured; a copy of the ff_hot run so renamed
+    ran past the netlist into its fixtures (stopped after 90 s, a trial). Fixed in 507064a (the
+    bench's own source is IPNK): `signoff sim signoff/vco.toml phase_noise --corner tt` ran
+    whole, LN -117.5 and LP -117.3 dBc/Hz.
 
 ## The pair's p-well in the operating point
 
