@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import RSH, Drawing, inverter, l_self, ly, m_par, mos, pcell, tap, write  # noqa: E402
+from draw import RSH, Drawing, chain, inverter, l_self, ly, m_par, mos, pcell, tap, write  # noqa: E402
 
 # ---- DEVICE SIZES (cells/bias.spice)
 # mirror unit pairs, (w, l, ng) of each PCell: two 12.5 uA units a pair
@@ -386,12 +386,7 @@ def logic(d):
         inv.append(i)
         x = i["p"]["x1"] + 3.0
     for a, z in ((inv[0], inv[1]), (inv[2], inv[3])):
-        yz = (z["g"][1] + z["g"][3]) / 2
-        xz = z["n"]["x1"] + 1.0
-        d.via(xz, yz, "M1", "M2", 0.2, 0.29)
-        xo = a["out"][2] - 0.15
-        d.box("M2", xo - 0.15, a["out"][1], xo + 0.15, yz + 0.15)
-        d.box("M2", xo - 0.15, yz - 0.15, xz + 0.15, yz + 0.15)
+        chain(d, a, z)
     # outputs up to their lines: ENB, ENR, LNR
     for i, yl in ((inv[0], Y_ENB), (inv[1], Y_ENR), (inv[3], Y_LNR)):
         xo = i["out"][0] + 0.15

@@ -5,8 +5,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (RSH, Drawing, cmim, inverter, l_self, li, ly, m_par, mos, pcell, res, rppd,  # noqa: E402
-                  snap, tap, write)
+from draw import (RSH, Drawing, chain, cmim, inverter, l_self, li, ly, m_par, mos, pcell, res,  # noqa: E402
+                  rppd, snap, tap, write)
 
 # ---- DEVICE SIZES (cells/xcp.spice, varactor.spice, cbank.spice, tail.spice)
 PAIR = dict(w=200.0, l=0.13, ng=40)          # per side; drawn as two halves ABBA
@@ -338,12 +338,7 @@ def bank_bit(d, b, y0, xr):
     i3 = inverter(d, i2["p"]["x1"] + 3.0, yi, *INV_D)
     d.label("M1", "B%d" % b["bit"], i1["g"][0] + 0.1, (i1["g"][1] + i1["g"][3]) / 2)
     for a, z in ((i1, i2), (i2, i3)):
-        yz = (z["g"][1] + z["g"][3]) / 2
-        xz = z["n"]["x1"] + 1.0
-        d.via(xz, yz, "M1", "M2", 0.2, 0.29)
-        xo = a["out"][2] - 0.15
-        d.box("M2", xo - 0.15, a["out"][1], xo + 0.15, yz + 0.15)
-        d.box("M2", xo - 0.15, yz - 0.15, xz + 0.15, yz + 0.15)
+        chain(d, a, z)
     # R: second inverter's output to Rd
     xo = i2["out"][0] + 0.15
     yo = (i2["out"][1] + i2["out"][3]) / 2

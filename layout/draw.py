@@ -192,6 +192,17 @@ def inverter(d, x, y, n, p):
                 out=(mn["d"][0], mn["d"][1], mp["d"][2], mn["d"][1] + 0.29))
 
 
+def chain(d, a, z):
+    """Inverter a's output to inverter z's gate: Metal2 up from a's output, across to a via
+    beside z's nmos."""
+    yz = (z["g"][1] + z["g"][3]) / 2
+    xz = z["n"]["x1"] + 1.0
+    d.via(xz, yz, "M1", "M2", 0.2, 0.29)
+    xo = a["out"][2] - 0.15
+    d.box("M2", xo - 0.15, a["out"][1], xo + 0.15, yz + 0.15)
+    d.box("M2", xo - 0.15, yz - 0.15, xz + 0.15, yz + 0.15)
+
+
 def res(d, r, x, y):
     """rppd turned to lie along x: returns the left pad (upper) and the right pad (lower) centres."""
     c = pcell("rppd", w="%gu" % r["w"], l="%gu" % r["l"], b=r["b"])

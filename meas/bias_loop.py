@@ -3,24 +3,19 @@ probe VLP put into its own copy of the bias block at the follower's gate, runs i
 the post script's figures (meas/post_bias_loop.py)."""
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 from meas import post_bias_loop
+from meas.deck import INCLUDE, BenchError, copy_spiceinit, inline
 from meas.wave import MeasError
 
 DECK = "benches/bias_loop.sp"
 NETLIST = "bias_loop_cells.spice"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
-INCLUDE = re.compile(r"\s*\.include\s+\"?([^\"\s]+)\"?", re.I)
 PROBE = "VLP XG {x} 0"
 TRANSIENTS = 2
-
-
-class BenchError(RuntimeError):
-    """The bench could not be set up or run."""
 
 
 def flatten(path, seen=()):
@@ -90,30 +85,11 @@ def insert_probe(text):
     return "\n".join(lines) + "\n", found
 
 
-def inline(path, root, seen=()):
-    """Deck text with each .include of a project file replaced by that file's text."""
-    if path in seen:
-        raise BenchError(f"{path} includes itself")
-    out = []
-    with open(os.path.join(root, path)) as fh:
-        for line in fh:
-            m = INCLUDE.match(line)
-            if m and not os.path.isabs(m.group(1)):
-                out.append(f"* {m.group(1)}\n")
-                out.append(inline(m.group(1), root, seen + (path,)))
-            else:
-                out.append(line)
-    return "".join(out)
-
-
 def write_deck(root, run):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
-    init = os.path.normpath(os.path.join(run, "..", "..", "..", "spice", ".spiceinit"))
-    if not os.path.isfile(init):
-        raise BenchError(f"signoff's .spiceinit is missing at {init}")
-    shutil.copy(init, os.path.join(run, ".spiceinit"))
+    copy_spiceinit(run)
     cells, n = insert_probe(flatten(netlist))
     with open(os.path.join(run, NETLIST), "w") as fh:
         fh.write(cells)

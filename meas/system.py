@@ -2,7 +2,6 @@
 swing at the divider input in each mode where the divider toggles at f0/2."""
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -10,6 +9,7 @@ import numpy as np
 
 from meas import values
 from meas.cosim import require_logic, stage_vvp
+from meas.deck import BenchError, copy_spiceinit, inline
 from meas.wave import MeasError, frequency, read_table, swing_ppd
 
 DECK = "benches/system.sp"
@@ -24,35 +24,12 @@ COLUMNS = ["v(dp)", "v(dn)", "v(qp)", "v(qn)", "v(xh.xdut.outp)", "v(xh.xdut.out
            "v(xh.et)", "v(xh.ln)", "v(xh.eb)", "v(done)", TAIL]
 
 
-class BenchError(RuntimeError):
-    """The bench could not be set up or run."""
-
-
-def inline(path, root, seen=()):
-    """Deck text with each .include of a project file replaced by that file's text."""
-    if path in seen:
-        raise BenchError(f"{path} includes itself")
-    out = []
-    with open(os.path.join(root, path)) as fh:
-        for line in fh:
-            m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-            if m and not os.path.isabs(m.group(1)):
-                out.append(f"* {m.group(1)}\n")
-                out.append(inline(m.group(1), root, seen + (path,)))
-            else:
-                out.append(line)
-    return "".join(out)
-
-
 def write_deck(root, run):
     vvp = os.path.join(root, VVP)
     # a missing .vvp hangs ngspice at d_cosim's load, using no CPU
     if not os.path.isfile(vvp):
         raise BenchError(f"{VVP} is missing (make rtl)")
-    init = os.path.normpath(os.path.join(run, "..", "..", "..", "spice", ".spiceinit"))
-    if not os.path.isfile(init):
-        raise BenchError(f"signoff's .spiceinit is missing at {init}")
-    shutil.copy(init, os.path.join(run, ".spiceinit"))
+    copy_spiceinit(run)
     stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
     body = inline(DECK, root)
     title, rest = body.split("\n", 1)

@@ -52,8 +52,9 @@ stands in `signoff/pending`, with its reason; CI prints that list.
 - Run one bench while designing: `make osc` (the main bench at typical; it installs the post
   scripts' Python packages and builds the GDS first), or `make sim BENCH=tuning CORNER=ss_cold`.
 - The test command: `make test` (pytest, the R_b bulk check on the extracted core, then
-  `signoff run` on `signoff/core.toml`, `signoff/tail.toml` and `signoff/vco.toml`). CI runs it
-  through `.ci/run`.
+  `signoff run` on each configuration: `signoff/bias.toml`, `signoff/buf.toml`,
+  `signoff/core.toml`, `signoff/tail.toml` and `signoff/vco.toml`). CI runs it through
+  `.ci/run`.
 - Outside CI: `make crossings` (short benches at the range crossings, `doc/crossings.md`),
   `make pn-sweep CORNER=tt` (phase noise over the full Vtune sweep), `make pushing-gnd CORNER=tt`
   (pushing with VTUNE and VVAR held to ground) and `make spur-sweep` (the model's spur against
