@@ -115,12 +115,12 @@ last full run showed; figures are in the README's results table with their sourc
      - minor
      - Budget <= 23 MHz/V at 50 MHz; the pair in the kit's isolbox, its p-well on VSS through
        4 Mohm, so its body follows VDD above about 100 kHz (design notes 66, 69)
-     - Bench pushing (fast read 3 to 6 ns after a step stands in for 50 MHz); bench spur on
+     - Bench pushing (fast read 2.5 to 4.5 ns after a step stands in for 50 MHz); bench spur on
        the model fitted at each corner (stretch row ``supply_spur``)
    * - DR-18
-     - |K_I| <= 25 GHz/A misses the -120 dBc/Hz line
+     - ``|K_I| <= 25 GHz/A`` misses the -120 dBc/Hz line
      - minor
-     - Budget |K_I| <= 20 GHz/A; missed (about 50 to 54 GHz/A), three attempts (design notes
+     - Budget ``|K_I| <= 20 GHz/A``; missed (about 50 to 54 GHz/A), three attempts (design notes
        42, 65, 66), listed
      - Bench phase_noise, project row ``current_pushing``
    * - DR-19
