@@ -926,6 +926,5 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     instances. Run (the pushing deck's LN band 11 point at tt, 12 ns, the two netlists side by
     side): 5.4 against 7.4 CPU-s, 2688.577 MHz and 1.0573 V in both; bench tuning at tt: every
     row's figure as before to the printed digit. The mismatch samples draw anew with the groups.
-    The leaf configurations (core, bias, buf) now simulate the merged netlists as well
-    (`extracted` in each), the tail's too where it enters one (`make pex` extracts and merges
-    it): `signoff run signoff/bias.toml` took 85 CPU-s against 381 with Magic's netlist.
+    The leaf configurations take the merged tail where it enters one (`make pex` extracts and
+    merges it); each judges its own leaf on Magic's netlist (design note 105).
