@@ -4,5 +4,5 @@ Bench pushing_gnd (signoff/records/vco.toml): core, bias, buf extracted, paralle
 Fast read 3 to 6 ns after a 30 mV step inward at Vtune 0.6 V, MHz/V, each band and mode.
 
 ```
-pushing_gnd ff_hot: transients=8, kpush_gnd_mhz_v=167.17..266.28
+pushing_gnd ff_hot: transients=8, kpush_gnd_mhz_v=167.44..266.63
 ```

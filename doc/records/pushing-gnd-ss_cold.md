@@ -4,5 +4,5 @@ Bench pushing_gnd (signoff/records/vco.toml): core, bias, buf extracted, paralle
 Fast read 3 to 6 ns after a 30 mV step inward at Vtune 0.6 V, MHz/V, each band and mode.
 
 ```
-pushing_gnd ss_cold: transients=8, kpush_gnd_mhz_v=179.27..342.77
+pushing_gnd ss_cold: transients=8, kpush_gnd_mhz_v=179.27..342.43
 ```
