@@ -11,10 +11,11 @@ Each block's shortest bench run once at the crossings of the specification's ran
 (architecture section 8), nominal (no mismatch), by `make crossings` with the configuration
 `signoff/crossings/vco.toml`, which CI does not run. Written by `signoff/crossings/record.py`
 from the runs' own output and netlists. A first run on the schematic missed the tail current
-at tt_cold_wcs (3.160 mA in LN, 1.576 mA in LP); design note 39 mended it. On the four drawn
-blocks, bench headroom gave no value at any crossing: it reads the tail device's temperature
-node by a name the extraction no longer gives it (design note 98). signoff words a row "on the
-schematic" while any cell is a schematic, here the kit's pin buffers.
+at tt_cold_wcs (3.160 mA in LN, 1.576 mA in LP); design note 39 mended it. A first run on the
+four drawn blocks gave no headroom value at any crossing (design note 98). The runs below are
+all five benches of one `make crossings` on revision 637ed7c, after the fixes of design notes
+98 to 100. signoff words a row "on the schematic" while any cell is a schematic, here the
+kit's pin buffers.
 
 | Crossing | Process | VDD (V) | Temp (C) | Passives and HBT |
 |---|---|---|---|---|

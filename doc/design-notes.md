@@ -929,3 +929,19 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     The leaf configurations (core, bias, buf) now simulate the merged netlists as well
     (`extracted` in each), the tail's too where it enters one (`make pex` extracts and merges
     it): `signoff run signoff/bias.toml` took 85 CPU-s against 381 with Magic's netlist.
+
+## Records rerun after notes 98 to 100
+
+105. **`make pex` stops on a clean build and re-extracts nothing on a built one.** Since note
+    101 the leaf configurations core, bias and buf name their merged netlist as `extracted`,
+    and `signoff extract` on such a configuration copies that file rather than extracting the
+    drawing. With no build folder `make pex` stopped at its first cell ("FAIL core: extracted
+    of core: there is no file build/extracted/core_reduced.spice"), so CI on a clean clone stops
+    there. With the merged netlists in place it wrote them over Magic's netlists (core.spice
+    held 23 instances for 230 fingers) and merged them again: a changed drawing never reaches
+    the simulated netlists, and `make check-rb-bulk` reads a merged netlist. Fix, for the
+    Makefile's owner: `make pex` extracts each leaf with a configuration that does not name its
+    own merged netlist. The records below ran on netlists extracted from copies of the three
+    configurations without their `extracted` lines and merged once; `make pex model rtl` as it
+    is then gave the same netlists (the merge of a merged netlist differs only in its header).
+    Run: `make pex model rtl` on revision 637ed7c without a build folder.
