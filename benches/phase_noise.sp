@@ -57,9 +57,11 @@ RNIN nin 0 1k
 * SLOPE FIXTURE
 * Each segment's frequency slope K_i (gate-bias term): the varactor alone, driven across its
 * tank ports by the transient's own amplitude sa, its gates' mean held at bias (plus d_i) by an
-* R-L that is open at f0 (200 nH, 3 kohm at 2.4 GHz; 400 ohm damps it, settled in 4 ns). One
+* R-L that is open at f0 (200 nH, 3 kohm at 2.4 GHz; 400 ohm damps it, settled by 2 ns). One
 * copy a case: as is, VTUNE stepped by dvt, and each segment's gates moved by +-dg. The post
 * scales the segments' capacitance slopes by the transient's Kvco over the Vtune copy's.
+* Central differences: one-sided ones from the plain copy saved three copies but moved a
+* slope by up to 11 MHz/V (design note 103).
 .param sa=1 dg=20m
 .subckt varactor_held OUTP OUTN VTUNE VVAR VDD VSS d0=0 d1=0 d2=0
 XV OUTP OUTN VTUNE VVAR VDD VSS varactor
@@ -202,7 +204,8 @@ alterparam fx=0
 * OSCILLATION, TEST CURRENT, VTUNE STEP
 * started held to 4 ns, released by 5 ns, read 6.75-9.25 ns; 2% more pair current from 9.25 ns,
 * read 12.25-14.75 ns; Vtune 50 mV toward mid-range at 14.75 ns through 50 ohm with the gates
-* held again, read 16.25-18.75 ns. Then the slope fixture at the amplitude read 6.75-9.25 ns.
+* held again, read 16.25-18.75 ns. Then the slope fixture, 4 ns at the amplitude read 6.75-9.25 ns,
+* read 2-4 ns.
 alterparam rvt=50
 alterparam iinj=30e-6
 alterparam tinj=9.25n
@@ -225,11 +228,11 @@ foreach lnv 1 0
         reset
         delete all
         save v(xh.xdut.outp) v(xh.xdut.outn) l.xh.xdut.xl.l1#branch l.xh.xdut.xl.l2#branch
-+ i(viinj) v(xh.vtune)
++ i(viinj) v(xh.vtune) v(xh.xdut.pw)
         tran 2p 18.75n 6.5n 8p
         let runs = runs + 1
         wrdata pn-tran-{$lnv}-{$b1v}{$b0v}-{$vtv}.txt v(xh.xdut.outp) v(xh.xdut.outn)
-+ l.xh.xdut.xl.l1#branch l.xh.xdut.xl.l2#branch i(viinj) v(xh.vtune)
++ l.xh.xdut.xl.l1#branch l.xh.xdut.xl.l2#branch i(viinj) v(xh.vtune) v(xh.xdut.pw)
         let vdt = v(xh.xdut.outp) - v(xh.xdut.outn)
         meas tran w1_vppd pp vdt from=6.75n to=9.25n
         let sav = w1_vppd/2
@@ -238,7 +241,9 @@ foreach lnv 1 0
         alterparam sl=1
         reset
         delete all
-        tran 1p 7n 0 4p
+        * 4 ns at a 16 ps ceiling (26 steps a cycle of the ideal drive): the slopes within
+        * 0.7 MHz/V of 7 ns at 4 ps, at a third of the CPU (design note 103)
+        tran 1p 4n 0 16p
         let ib = 0.5*(i(vpb) - i(vnb))
         let iv = 0.5*(i(vpv) - i(vnv))
         let iu0 = 0.5*(i(vpu0) - i(vnu0))

@@ -30,10 +30,11 @@ W1 = (6.75e-9, 9.25e-9)        # settled, before the test-current step at 9.25 n
 W2 = (12.25e-9, 14.75e-9)      # 3 to 5.5 ns after it, before the Vtune step at 14.75 ns
 W3 = (16.25e-9, 18.75e-9)      # 1.5 to 4 ns after the Vtune step, gates held
 READ_CYCLES = 4                # a 2.5 ns window holds 4 whole cycles down to 2.0 GHz
-W_SLOPE = (4.5e-9, 7.0e-9)     # slope fixture, its gates settled by 4 ns
+W_SLOPE = (2.0e-9, 4.0e-9)     # slope fixture, its gates settled by 2 ns; 4 cycles at 2.4 GHz
 DG = 20e-3                     # V; the slope fixture moves each segment's gates by +-dg
 MIN_MOVE = 0.75                # least share of the test current the pair's current must show
 MIN_DVT = 0.03                 # V; the deck steps Vtune 50 mV
+MAX_PW = 0.1                   # V; the pair's p-well sits within 20 mV of 0 V while the tank runs
 MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 VTS = tuple(os.environ.get("PN_VTUNES", "0.2 0.6 1.0").split())
@@ -42,6 +43,7 @@ L1, L2 = "l.xh.xdut.xl.l1#branch", "l.xh.xdut.xl.l2#branch"
 IINJ = "i(viinj)"
 VTUNE = "v(xh.vtune)"
 OUTP, OUTN = "v(xh.xdut.outp)", "v(xh.xdut.outn)"
+PW = "v(xh.xdut.pw)"
 
 
 def at(freq, y, f, what):
@@ -77,11 +79,21 @@ def current_step(t, i_pair, i_inj, vd, w1, w2):
     return d_pair, means[0][0]
 
 
+def pwell_held(t, pw, path):
+    """The pair's p-well near 0 V over the run: the transient's operating point can settle
+    with it at -8.55 V, which its 4 Mohm tie holds for milliseconds (design note 100)."""
+    worst = float(np.max(np.abs(np.asarray(pw, float))))
+    if not math.isfinite(worst) or worst > MAX_PW:
+        raise MeasError(f"{path}: the pair's p-well reaches {worst:.3g} V from 0 V: "
+                        "the run started from a false operating point")
+
+
 def oscillation(path):
     """f0, amplitude and pair current before the test current, K_I (Hz/A) and the
     settled Kvco (Hz/V) beside the point."""
-    d = read_table(path, [OUTP, OUTN, L1, L2, IINJ, VTUNE])
+    d = read_table(path, [OUTP, OUTN, L1, L2, IINJ, VTUNE, PW])
     t, vd = d["time"], d[OUTP] - d[OUTN]
+    pwell_held(t, d[PW], path)
     f1 = frequency(t, vd, *W1, READ_CYCLES)
     f2 = frequency(t, vd, *W2, READ_CYCLES)
     f3 = frequency(t, vd, *W3, READ_CYCLES)

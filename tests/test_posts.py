@@ -12,7 +12,7 @@ import pytest
 from meas.post_headroom import knee
 from meas.noise import K_B
 from meas.post_phase_noise import (capacitance, current_step, fixture_slopes, pair_current,
-                                   pair_gamma)
+                                   pair_gamma, pwell_held)
 from meas.wave import MeasError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -137,6 +137,20 @@ def test_missing_test_current_fails():
     with pytest.raises(MeasError, match="missing"):
         current_step(t, pair_current(t, i_l1, i_l2), 0 * i_inj, vd, (11.5e-9, 17.5e-9),
                      (21e-9, 27e-9))
+
+
+# ------------------------------------------------------------------ phase_noise: p-well start
+
+def test_pwell_near_zero_passes():
+    t = np.arange(0.0, 18.75e-9, 8e-12)
+    pwell_held(t, 0.015 + 0.005 * np.sin(2 * math.pi * 2.4e9 * t), "pn-tran")
+
+
+def test_pwell_false_operating_point_fails():
+    # design note 100: the operating point with the p-well at -8.55 V
+    t = np.arange(0.0, 18.75e-9, 8e-12)
+    with pytest.raises(MeasError, match="false operating point"):
+        pwell_held(t, np.full_like(t, -8.55), "pn-tran")
 
 
 # ------------------------------------------------------------------ phase_noise: slope fixture

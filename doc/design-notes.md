@@ -898,3 +898,25 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     instances. Run (the pushing deck's LN band 11 point at tt, 12 ns, the two netlists side by
     side): 5.4 against 7.4 CPU-s, 2688.577 MHz and 1.0573 V in both; bench tuning at tt: every
     row's figure as before to the printed digit. The mismatch samples draw anew with the groups.
+
+## Bench phase_noise's CPU, second round
+
+102. **reltol 1e-3 lost K_I in note 73 through the p-well's false point, and is still not
+    taken.** Cause: without the p-well hold of note 100 the transient's operating point at 1e-3
+    put PW at -8.50 V (tt, LN, band 00, Vtune 0.2 V: K_I -7.8 against -23.9 GHz/A); with the
+    hold, which benches/tb.spice gives this deck's transients too, all 24 start within 20 mV
+    of 0 V and K_I reads -23.9. Yet 1e-3 moves K_I of LP band 11 at tt by 3.1 GHz/A (a tenth
+    of current_pushing's distance to its bar is 2.9) and LN band 10's estimate at
+    ss_cold_highv by 0.49 dB (a tenth of the stretch row's margin is 0.27); 3e-4 moves the
+    first alike, and against 3e-5 both 1e-4 and 1e-3 read K_I up to 3 GHz/A off. Fix: the
+    transients keep 1e-4; the post fails a point whose p-well leaves 0 V by more than 0.1 V
+    (tests/test_posts.py). Run: trial decks at tt and ss_cold_highv, record 'Bench
+    phase_noise: reltol and the slope fixture, second round'.
+103. **The slope fixture ran 7 ns at a 4 ps ceiling for slopes settled by 2 ns.** Cause: the
+    gates' R-L hold settles within 2 ns (the slopes read 2 to 4 ns and 4.5 to 7 ns differ by
+    0.65 MHz/V at most), and the ideal 2.4 GHz drive needs no 4 ps step. Fix: 4 ns at a 16 ps
+    ceiling, read 2 to 4 ns; the fixture's CPU 56 to 18 s at tt, each K_i within 0.64 MHz/V,
+    the gate-bias term within 0.03 dB and the estimate within 0.01 dB. One-sided differences
+    from the plain copy (five copies instead of eight) moved a slope by 11 MHz/V: not taken.
+    Run: the fixture alone at the base run's amplitudes, same record; the bench at tt beside
+    85cb4e2, 240.3 against 276.2 CPU-s, every row's figure within 0.003.

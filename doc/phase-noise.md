@@ -173,7 +173,9 @@ Per mode, band and Vtune (0.2, 0.6 and 1.0 V in CI; `make pn-sweep` runs 0.2 to 
   with the operating point left balanced; the varactor gates (on each segment's common mode)
   and VTUNE are held at their settled levels until 4 ns, and the bench reads 6.75 to 9.25 ns.
   The pair's current is i(L2) - i(L1) of the tank coil's halves, in which the differential
-  tank current cancels;
+  tank current cancels. The pair's p-well is held at 0 V in the operating point, and the post
+  script fails a run where it leaves 0 V by more than 0.1 V: the false operating point of
+  design note 100 reads K_I a third of its value (design note 102);
 - K_I: a test current of 2% of the mode's tail current is drawn from CS at 9.25 ns and f0 is
   read again over 12.25 to 14.75 ns. K_I is the frequency step over the pair's current step,
   and the post script fails unless the pair's current moved by at least 75% of the test
@@ -184,7 +186,8 @@ Per mode, band and Vtune (0.2, 0.6 and 1.0 V in CI; `make pn-sweep` runs 0.2 to 
   0.01 MHz), so the read needs no release;
 - each segment's slope K_i: the slope fixture, the varactor cell alone driven across its
   tank ports at the transient's amplitude, its gates' mean held by an R-L open at f0, in
-  eight copies (as is, VTUNE stepped as in the transient, each segment's gates +-20 mV). Its
+  eight copies (as is, VTUNE stepped as in the transient, each segment's gates +-20 mV),
+  4 ns read over 2 to 4 ns, once its gates' hold has settled (design note 103). Its
   capacitance slopes read 7 to 25% high against the transient's Kvco (the extracted core's
   gate parasitics and the waveform are not in it), so K_i = Kvco (dC/dV_i) / (dC/dVtune):
   the fixture gives the shares, the transient the scale. At tt, LN, band 11 this gives
