@@ -74,3 +74,7 @@ tt`, one ngspice each, user CPU of the whole command; the four leaves extracted.
 | this revision | 450 | 240.3 | 241.6 | -117.429 | -117.316 | 329.638 | 48.9162 |
 
 Ratio 0.87. The same base deck alone, earlier: 291.7 s.
+
+At ss_cold_highv (not side by side: the base an hour earlier on the same machine): 263.3
+against 312.0 s; pn_ln -117.668 against -117.667, pn_lp -118.626 against -118.631, kvco_peak
+391.845 and current_pushing 53.1492 in both.
