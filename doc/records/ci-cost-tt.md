@@ -103,3 +103,18 @@ Staircase trials (LN and LP band 11, transistor frequency at each point against 
 
 VTUNE through 50 ohm was still 6 mV (0.8 V point) off its step 1.5 ns after the edge; through
 5 ohm it settles within 1 ns.
+
+## Side by side with c5eec63 at tt, the final benches
+
+The five costliest benches of each revision, all ten `signoff sim ... --corner tt` started
+together on one machine (8 cores, 12 ngspice processes), revision 3eb372c (the four leaves
+extracted) against c5eec63 (core and tail extracted). User CPU seconds.
+
+| Bench | c5eec63 | 3eb372c | Ratio |
+|---|---|---|---|
+| phase_noise | 551.4 | 250.4 | 0.45 |
+| pushing | 283.1 | 118.7 | 0.42 |
+| model | 185.5 | 112.5 | 0.61 |
+| system | 155.0 | 74.0 | 0.48 |
+| tuning | 106.4 | 72.0 | 0.68 |
+| sum | 1281.6 | 627.6 | 0.49 |
