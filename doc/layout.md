@@ -42,7 +42,7 @@ ports and the core.
 |---|---|---|---|
 | DRC (kit deck) | 0 errors | 0 errors | `signoff run signoff/core.toml --only drawn` (and tail) |
 | LVS | match | match | same |
-| LU.b, largest N+ to tie distance (<= 20 um) | 7.2 | 2.4 | `layout/rules.py`, bench layout_rules |
+| LU.b, largest N+ to tie distance (<= 20 um) | 8.2 | 2.4 | `layout/rules.py`, bench layout_rules |
 | Wide-metal spacing violations (0) | 0 | 0 | same |
 | Varactor rppd bulk on VDD (R_i, R_b, ladder) | 16 of 16 | | `make check-rb-bulk` on the extraction |
 
