@@ -31,7 +31,7 @@ build/model/vco.osdi: model/vco.va
 # One script a drawing, run one at a time: KLayout's PCells race on a shared temporary file, so
 # each run also gets its own TMPDIR.
 DRAWINGS := $(wildcard layout/core.py layout/bias.py layout/buf.py)
-PEX_CELLS := tail $(basename $(notdir $(DRAWINGS)))
+PEX_CELLS := $(basename $(notdir $(DRAWINGS)))
 
 gds:
 	@mkdir -p build/gds

@@ -18,13 +18,13 @@ model_tran: tuning staircase and fast supply step, each mode and band, the whole
 
 * TIMELINE (ns)
 * point  Vtune  gates held  read       use
-* 0      1.1    0-2.0       2.8-4.6    fit
-* 1      1.0    4.7-5.95    6.7-8.5    compare
-* 2      0.8    8.6-9.85    10.6-12.4  fit
-* 3      0.6    12.5-13.75  14.5-16.3  compare
-* 4      0.4    16.4-17.65  18.4-20.2  fit
-* 5      0.1    20.3-21.55  22.3-24.1  fit
-* 6      0.2    24.2-25.55  26.3-28.1  compare
+* 0      1.1    0-1.9       2.6-4.6    fit
+* 1      1.0    4.7-5.8     6.5-8.5    compare
+* 2      0.8    8.6-9.7     10.4-12.4  fit
+* 3      0.6    12.5-13.6   14.3-16.3  compare
+* 4      0.4    16.4-17.5   18.2-20.2  fit
+* 5      0.1    20.3-21.4   22.1-24.1  fit
+* 6      0.2    24.2-25.3   26.0-28.0  compare
 *               (held)      31-33      before the supply step
 * VDD steps 30 mV inward at 33 (1 ns edge); fast read 35-37, the gates holding their charge.
 * The frequency drifts by about 0.3 MHz/ns for a few ns after each release (LN band 11, tt),
@@ -53,9 +53,9 @@ XH vdd vdig 0 vt lns ebs ets b1s b0s dp dn qp qn harness
 * As benches/gate_start.spice, with one window per Vtune point: each gate's average,
 * low-passed (0.5 ns), is pulled to its bias level by gsv times its error while swin is 1,
 * then the pull fades out over 0.7 ns before the read, and the gate holds its charge.
-VSWIN swin 0 PWL(0 1 2n 1 2.7n 0 4.6n 0 4.7n 1 5.95n 1 6.65n 0 8.5n 0 8.6n 1 9.85n 1 10.55n 0
-+ 12.4n 0 12.5n 1 13.75n 1 14.45n 0 16.3n 0 16.4n 1 17.65n 1 18.35n 0 20.2n 0 20.3n 1 21.55n 1
-+ 22.25n 0 24.1n 0 24.2n 1 25.55n 1 26.25n 0)
+VSWIN swin 0 PWL(0 1 1.9n 1 2.6n 0 4.6n 0 4.7n 1 5.8n 1 6.5n 0 8.5n 0 8.6n 1 9.7n 1 10.4n 0
++ 12.4n 0 12.5n 1 13.6n 1 14.3n 0 16.3n 0 16.4n 1 17.5n 1 18.2n 0 20.2n 0 20.3n 1 21.4n 1
++ 22.1n 0 24.1n 0 24.2n 1 25.3n 1 26n 0)
 
 ESP0 asp0 0 xh.xdut.xcore.xvar_gp0 0 1
 RSP0 asp0 msp0 1k
@@ -107,7 +107,7 @@ foreach lnv LNV
       alterparam b1=$b1v
       alterparam b0=$b0v
       reset
-      tran 2p 37.1n 2.7n 8p
+      tran 2p 37.1n 2.5n 8p
       let runs = runs + 1
       wrdata tr-{$lnv}-{$b1v}{$b0v}.txt v(xh.xdut.outp) v(xh.xdut.outn) v(vdd) v(xh.vtune)
     end

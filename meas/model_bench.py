@@ -23,14 +23,14 @@ MODES = {"1": "ln", "0": "lp"}
 BANDS = ("00", "01", "10", "11")
 
 # Vtune points of benches/model_tran.sp: (Vtune, read window in s, use)
-POINTS = [(1.1, 2.8e-9, 4.6e-9, "fit"), (1.0, 6.7e-9, 8.5e-9, "compare"),
-          (0.8, 10.6e-9, 12.4e-9, "fit"), (0.6, 14.5e-9, 16.3e-9, "compare"),
-          (0.4, 18.4e-9, 20.2e-9, "fit"), (0.1, 22.3e-9, 24.1e-9, "fit"),
-          (0.2, 26.3e-9, 28.1e-9, "compare")]
+POINTS = [(1.1, 2.6e-9, 4.6e-9, "fit"), (1.0, 6.5e-9, 8.5e-9, "compare"),
+          (0.8, 10.4e-9, 12.4e-9, "fit"), (0.6, 14.3e-9, 16.3e-9, "compare"),
+          (0.4, 18.2e-9, 20.2e-9, "fit"), (0.1, 22.1e-9, 24.1e-9, "fit"),
+          (0.2, 26.0e-9, 28.0e-9, "compare")]
 # supply step at Vtune 0.2 V: before and after windows
 PUSH_BEFORE = (31e-9, 33e-9)
 PUSH_AFTER = (35e-9, 37e-9)
-MIN_CYCLES = 3                 # 1.8 ns windows hold 3.9 cycles at 2.15 GHz
+MIN_CYCLES = 3                 # 2 ns windows hold 4.3 periods at 2.15 GHz, so 3 whole cycles
 COLS = ["v(xh.xdut.outp)", "v(xh.xdut.outn)", "v(vdd)", "v(xh.vtune)"]
 
 # model runs: staircase step and read window, constant-frequency run
