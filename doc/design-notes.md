@@ -926,8 +926,7 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     instances. Run (the pushing deck's LN band 11 point at tt, 12 ns, the two netlists side by
     side): 5.4 against 7.4 CPU-s, 2688.577 MHz and 1.0573 V in both; bench tuning at tt: every
     row's figure as before to the printed digit. The mismatch samples draw anew with the groups.
-    The leaf configurations take the merged tail where it enters one (`make pex` extracts and
-    merges it); each judges its own leaf on Magic's netlist (design note 105).
+    Each leaf's own configuration judges that leaf on Magic's netlist (design notes 105, 106).
 
 ## Bench phase_noise's CPU, second round
 
@@ -966,5 +965,15 @@ unmerged fingers: 31.2 and 30.7 MHz/V at tt and ss_cold_highv, |K_I| 52.9 at ss_
     configurations without their `extracted` lines and merged once; `make pex model rtl` as it
     is then gave the same netlists (the merge of a merged netlist differs only in its header).
     Run: `make pex model rtl` on revision 637ed7c without a build folder. Fixed: the leaf
-    configurations judge their own leaf on Magic's netlist again (no `extracted` for it), the
-    tail is extracted first; `make pex` on a clean clone ran through (23, 36 and 5 instances).
+    configurations judge their own leaf on Magic's netlist again (no `extracted` for it);
+    `make pex` on a clean clone ran through (23, 36 and 5 instances).
+106. **The clean-clone CI run of 3eb372c failed twice.** (a) Bench model at ss_cold, ff_hot and
+    ff_hot_lowv: a 1.8 ns read of LN band 00 at Vtune 1.1 V (about 2.15 GHz, 3.9 periods) held
+    two whole cycles, under the three the reads ask. Fix: 2 ns reads, the holds 1.1 ns after
+    each Vtune step (the count stays 296.8 ns a corner). Run: bench model at ss_cold, ff_hot,
+    ff_hot_lowv and tt, every row met (model_agreement 0.337% worst at ss_cold, 0.299% at tt).
+    (b) Fault tail_cbe_dropped: its build stopped, since `make pex` had begun to extract the
+    tail and the extraction's match refused the drawing the fault changes alone; a build that
+    fails is no catch. Fix: `make pex` extracts the drawn leaves only, as before, and the tail
+    enters every configuration as signoff's own extraction. Run: the fault's patch and `make
+    pex` on a copy.
