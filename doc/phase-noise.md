@@ -218,23 +218,26 @@ ki_max_ghz_a), which the project rows hold to 450 MHz/V and 20 GHz/A.
 
 ## Results
 
-ESTIMATE at 1 MHz offset, schematic, each from one run of bench phase_noise at the corner
-(Vtune 0.2, 0.6 and 1.0 V); the worst band of each mode.
+ESTIMATE at 1 MHz offset, the four leaves extracted, each from one run of bench phase_noise at
+the corner in the clean-clone CI run of 3eb372c (Vtune 0.2, 0.6 and 1.0 V; the bench is
+unchanged at dacd4e8); the worst band of each mode. The tank's noise enters twice (the
+closed form and through K_I, section 1b), the pair's gamma is read from the kit's model (0.94
+to 0.97 in LN, 0.88 to 0.94 in LP), and the gate-bias term is the per-segment sum.
 
-| Corner | LN (dBc/Hz) | LP (dBc/Hz) | Largest term in LN |
+| Corner | LN (dBc/Hz) | LP (dBc/Hz) | Largest term in LN (worst band) |
 |---|---|---|---|
-| tt | -113.5 | -115.5 | tail noise at 1 MHz through K_I, band 11, Vtune 0.2 V |
-| ss_cold | -115.2 | -117.2 | the same |
-| ff_hot | -112.9 | -113.4 | the same (-113.4 alone, K_I -52 GHz/A) |
-| ff_hot_lowv | -113.1 | -114.7 | the same |
-| ss_cold_highv | -113.3 | -115.7 | the same |
+| tt | -117.4 | -117.3 | tail at 1 MHz through K_I -119.8, band 11, Vtune 0.2 V (K_I -48.9 GHz/A) |
+| ss_cold | -119.4 | -118.2 | tail at 1 MHz through K_I -121.7, band 11, Vtune 0.2 V (K_I -45.7 GHz/A) |
+| ff_hot | -116.2 | -116.2 | tail at 1 MHz through K_I -118.9, band 11, Vtune 0.2 V (K_I -48.4 GHz/A) |
+| ff_hot_lowv | -117.1 | -116.2 | tail at 1 MHz through K_I -119.7, band 11, Vtune 0.2 V (K_I -42.1 GHz/A) |
+| ss_cold_highv | -117.7 | -118.6 | tail at 1 MHz through K_I -119.5, band 11, Vtune 0.2 V (K_I -53.1 GHz/A) |
 
-The limits are -110 and -104 dBc/Hz; the budget with the core still schematic is -113 and
--107, which LN misses by 0.1 dB at ff_hot. The tank term lies near -125 dBc/Hz in LN and
-the tail's 2f0 term near -140, so the current pushing K_I at Vtune 0.2 V (50 to 65 GHz/A
-in band 11) is what holds LN away from the -115 dBc/Hz stretch. In LP the gate-bias term
-(-118 dBc/Hz at Kvco 318 MHz/V, ff_hot band 10, in the summed-Kvco form the bench used then)
-and the tank term share the total.
+The limits are -110 and -104 dBc/Hz, the stretch -115 (LN): all met, LN worst -116.2 at ff_hot.
+The low-frequency tail noise through K_I at Vtune 0.2 V in band 11 (42 to 53 GHz/A) is the
+largest term at every corner; in band 11 the tank's closed form lies at -126 to -129, the tank
+through K_I at -124 to -126, the gate-bias sum at -124 to -129 and the tail's 2f0 term at -138
+to -142 dBc/Hz. The full Vtune sweep at ff_hot (the record "Phase-noise sweep at ff_hot") agrees
+with CI's three points in all eight bands and modes.
 
 ## Checks
 
