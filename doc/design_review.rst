@@ -1,10 +1,11 @@
 Design review table
 ===================
 
-We answer each finding of the design review of the architecture (DR-1 to DR-31) and each case
-of the second review of the plan (R2-1 to R2-3) here, and nowhere else. "Bench X" is the bench
-of that name as `signoff run` runs it at the corners of its row. The state column says what the
-last full run showed; figures are in the README's results table with their source.
+We answer each finding of the design review of the architecture (DR-1 to DR-31) and each case of
+the second review of the plan (R2-1 to R2-3) and of the datasheet's review (R3-1) here, and
+nowhere else. "Bench X" is the bench of that name as `signoff run` runs it at the corners of its
+row. The state column says what the last full run showed; figures are in the README's results
+table with their source.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +225,8 @@ last full run showed; figures are in the README's results table with their sourc
        +1.35% with 0.6 ohm of shared trunk
      - Bench osc and bench current, the tail-current rows, with the line as drawn; the
        operating-point trials in the record "The bias block drawn: trial runs at tt"
+   * - R3-1
+     - Datasheet called band 01, Vtune 0.6 V swing the worst; divider input unnamed
+     - minor
+     - Wording narrowed to that point; divider's clock pair named
+     - Datasheet, application conditions and performance
