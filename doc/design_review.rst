@@ -2,7 +2,7 @@ Design review table
 ===================
 
 We answer each finding of the design review of the architecture (DR-1 to DR-31) and each case of
-the second review of the plan (R2-1 to R2-3) and of the datasheet's review (R3-1) here, and
+the second review of the plan (R2-1 to R2-3) and of the review of the datasheet (R3-1) here, and
 nowhere else. "Bench X" is the bench of that name as `signoff run` runs it at the corners of its
 row. The state column says what the last full run showed; figures are in the README's results
 table with their source.
@@ -226,7 +226,8 @@ table with their source.
      - Bench osc and bench current, the tail-current rows, with the line as drawn; the
        operating-point trials in the record "The bias block drawn: trial runs at tt"
    * - R3-1
-     - Datasheet called band 01, Vtune 0.6 V swing the worst; divider input unnamed
+     - The datasheet called the swing at band 01, Vtune 0.6 V the worst and did not name the
+       divider's input
      - minor
-     - Wording narrowed to that point; divider's clock pair named
-     - Datasheet, application conditions and performance
+     - Wording narrowed to that point, and the divider's clock pair named
+     - Documents only, no bench (datasheet, application conditions and performance)

@@ -62,7 +62,7 @@ come from `vco_ctrl` (40 MHz reference clock; sequence in the control section be
 | Supply falling | a loop filter on VDD pulls VTUNE below VSS when the rail falls faster than the loop follows, which forward-biases the varactors' n-wells; the loop must give VTUNE a discharge path or clamp (DR-21) | |
 | Enable sequence | EN_BIAS, then EN_TAIL no sooner than 24 us later (the tail current within 1%, DR-10) | `vco_ctrl` counts 960 reference cycles |
 | Mode change | EN_TAIL low, LN, then 24 us before EN_TAIL; a band change needs only 200 ns low | the bias filter re-settles after a mode change |
-| Divider | CML divide-by-2 with its own supply and input bias; the swing figures hold for this input: from each input, one 8 um / 0.13 um clock-pair NMOS in each latch, biased through 20 kohm to the divider's common mode | the buffer's load in every bench; a wider clock pair loads the buffer more and gets less swing |
+| Divider | CML divide-by-2 with its own supply and input bias. The swing figures hold for an input of one 8 um / 0.13 um clock-pair NMOS in each latch from each input, biased through 20 kohm to the divider's common mode | the buffer's load in every bench. A wider clock pair loads the buffer more and gets less swing |
 
 ## Performance
 
@@ -174,7 +174,7 @@ Drawn cells (`layout/core.py`, doc/layout.md):
 | unknown outputs after reset (Icarus) | 0 | bench ctrl_sim, run fd1470e |
 | setup / hold slack, slow and fast corners, 5% derate | 18.80 / 0.08 ns | bench ctrl_flow (stock OpenROAD flow, OpenSTA), run fd1470e |
 | routed DRC and antenna violations | 0 | bench ctrl_flow, run fd1470e |
-| swing at the divider with the logic acting, LP / LN | 534.7 / 1040.2 mVppd at band 01, Vtune 0.6 V, least over the corners (ff_hot_lowv); lower in band 00 toward Vtune 1.0 V | bench system, extracted, run fd1470e |
+| swing at the divider with the logic acting, LP / LN | 534.7 / 1040.2 mVppd at band 01, Vtune 0.6 V, least over the corners (ff_hot_lowv). The swing is lower in band 00 toward Vtune 1.0 V | bench system, extracted, run fd1470e |
 
 ## Verilog-A model
 
